@@ -1,0 +1,109 @@
+#!/usr/bin/env tclsh
+# short tests of the project's own measurement scripts
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts staircase.tcl]
+set cases [file join $root tests cases]
+
+set passed 0
+set failed 0
+set missed [list]
+
+proc check {name script expected} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result]} {
+        set result "error: $result"
+    }
+    if {[string match $expected $result]} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: got '$result', expected '$expected'"
+    }
+}
+
+proc near {value target tolerance} {
+    expr {abs($value - $target) <= $tolerance ? "ok" : "off by [expr {$value - $target}]"}
+}
+
+proc codes_file {pairs} {
+    set path [file join [pwd] build tests codes.[incr ::codes_count]]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "inputs [expr {[llength $pairs] / 2}]"
+    foreach {vin code} $pairs { puts $channel "$vin $code" }
+    close $channel
+    return $path
+}
+set codes_count 0
+
+# eight bench inputs in alternating sign order
+set eight [list]
+foreach index {7 0 6 1 5 2 4 3} {
+    lappend eight [expr {-0.72 + $index * 1.44 / 7}]
+}
+
+# known answers
+check "known code list, worst" {
+    near [staircase::worst [staircase::errors [staircase::read_codes $cases/ideal_eight.codes]]] 0.502 0.001
+} ok
+check "known code list, sign of first and fourth" {
+    lassign [staircase::errors [staircase::read_codes $cases/ideal_eight.codes]] first - - fourth
+    list [near $first 0.502 0.001] [near $fourth -0.448 0.001]
+} {ok ok}
+check "single code of known error" {
+    near [cascade::error_lsb9 0.1 60] 5.647 0.001
+} ok
+check "worst of unequal errors, both orders" {
+    list [staircase::worst {1.0 -3.0}] [staircase::worst {-3.0 1.0}]
+} {3.0 3.0}
+
+# design equation
+check "word needs the final stage-2 decision" {
+    lassign [cascade::modulate [expr {0.3086 / 0.8}]] d1 d2
+    list [cascade::word $d1 $d2] [cascade::word $d1 [lrange $d2 0 end-1]]
+} {158 156}
+check "ideal sweep stays within one step" {
+    set worst 0.0
+    for {set step -720} {$step <= 720} {incr step} {
+        set vin [expr {$step / 1000.0}]
+        set error [expr {abs([cascade::error_lsb9 $vin [cascade::convert $vin]])}]
+        if {$error > $worst} { set worst $error }
+    }
+    expr {$worst <= 0.628 ? "ok" : $worst}
+} ok
+
+# planted slips must fail the 4 LSB bound
+check "swapped stage weights fail" {
+    set pairs [list]
+    foreach vin $eight { lappend pairs $vin [cascade::convert $vin 2 3] }
+    set worst [staircase::worst [staircase::errors [staircase::read_codes [codes_file $pairs]]]]
+    expr {$worst > 4 ? "fails" : "passes at $worst"}
+} fails
+check "flipped residue sign fails" {
+    set pairs [list]
+    for {set step -720} {$step <= 720} {incr step 5} {
+        set vin [expr {$step / 1000.0}]
+        lappend pairs $vin [cascade::convert $vin 3 2 -1]
+    }
+    set worst [staircase::worst [staircase::errors [staircase::read_codes [codes_file $pairs]]]]
+    expr {$worst > 4 ? "fails" : "passes at $worst"}
+} fails
+
+# broken inputs
+check "truncated code file" {
+    staircase::read_codes $cases/truncated.codes
+} "error: *holds 5 codes, its header says 8"
+check "garbled code file" {
+    staircase::read_codes $cases/garbled.codes
+} "error: *not numeric*"
+check "missing code file" {
+    staircase::read_codes $cases/no_such.codes
+} "error: *cannot read*"
+check "code out of range" {
+    staircase::read_codes [codes_file {0.1 409}]
+} "error: *outside*"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,56 @@
+# Antova
+
+Antova is one column of a column-parallel incremental ADC for a high-frame-rate CMOS image sensor on SKY130. Two first-order switched-capacitor incremental stages are cascaded, each with a 3-level quantizer, at an oversampling ratio of 16. A 20 MHz clock gives 16 integrate cycles and one reset cycle per conversion, so a word is delivered at 1.18 MS/s. The input is not held. Stage 2 integrates the stage-1 quantization error through a gain of 1.5, and the decimator forms N = 3 Σ(17 - n) d1[n] + 2 Σ d2[n], a signed word in -408 .. +408 over ±0.8 V differential.
+
+```
+            +--------+  V1   +--------+  V2
+ INP/INN -->|  int1  |--+--->|  int2  |--+
+            +--------+  |    +--------+  |
+               ^        v       ^   ^    v
+               |    +-------+   |   | +-------+
+               |    | quant1|   |   | | quant2|
+               |    +-------+   |   | +-------+
+               |   d1  |  |     |   |  d2 |
+               +-------+  +-----+   +-----+-------> decimator --> CODE[9:0], VALID
+             dac1          dac2 (d1)  dac2 (d2)        ^
+                                                       |
+ CLK --> clkgen (phi1, phi2, early phases) <-- sequencer (RST1, RST2, MASK1, MASK2)
+```
+
+## Results
+
+Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout or the model. Rows not yet met are listed in signoff/pending, which CI prints.
+
+| Row | Limit | Figure | Bench, corner, source |
+|---|---|---|---|
+| function_typical | ≤ 4 LSB | not yet measured | convert, tt, schematic |
+| dc_codes | ≤ 4 LSB | not yet measured | convert, every corner, schematic |
+| startup | ≤ 4 LSB | not yet measured | convert, every corner, schematic |
+| power | ≤ 4.6 mW | not yet measured | convert, tt, schematic |
+| ota1_gain | ≥ 60 dB | not yet measured | ota1_ac, every corner, schematic |
+| ota1_pm | ≥ 60° | not yet measured | ota1_ac, every corner, schematic |
+| int1_settling | ≤ 20 ns | not yet measured | int1_step, every corner, schematic |
+| comp_offset | σ ≤ 10 mV | not yet measured | comp_offset, tt, 30 fixed-seed samples, schematic |
+| model_sndr | ≥ 48 dB | model not built | model |
+
+## Commands
+
+The project needs the sign-off command `signoff`, installed on the machine, together with ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
+
+| Purpose | Command |
+|---|---|
+| run the converter at typical and print its codes and errors | `make convert` |
+| run the tests (Tcl tests, then `signoff run` on each configuration, then the pending list) | `make test` |
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| cells | xschem leaf schematics and symbols |
+| spice | hand-written subcircuits above the leaves |
+| rtl | sequencer and decimator |
+| benches | ngspice decks and Tcl command benches |
+| scripts | design equation, staircase and netlisting |
+| signoff | configuration, the copy of the locked limits, pending list |
+| tests | Tcl tests and their cases |
+| doc | design review, failure notes and plots |
