@@ -4,9 +4,9 @@ TCLSH ?= tclsh
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic layout clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -15,6 +15,14 @@ logic: build/logic/antova_logic.vvp
 
 build/logic/antova_logic.vvp: $(wildcard rtl/*.sv) scripts/build_logic.tcl
 	$(TCLSH) scripts/build_logic.tcl $@
+
+# integrator-1 core drawn with the kit's device generators
+layout: build/layout/int1_core.gds
+
+build/layout/int1_core.gds: $(wildcard layout/*.tcl)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/int1_core.tcl </dev/null
+	test -s $@
 
 build/netlist/%.spice: cells/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl $< $@
@@ -27,23 +35,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test tcltest signoff convert pending
 
 # main job: the converter at typical, its codes and errors
-convert: netlists logic
+convert: netlists logic layout
 	signoff sim signoff/antova.toml convert --corner tt
 
 tcltest:
 	$(TCLSH) tests/run.tcl
 
-signoff: netlists logic
+signoff: netlists logic layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: netlists logic tcltest signoff pending
+test: netlists logic layout tcltest signoff pending
 
 # leaf schematics and integrator netlists from their device lists in scripts/draft
 # leaf cells drawn from a device list; logic_buf is drawn in xschem
-DRAFTED := ota1 ota2 cmfb1 cmfb2 bias clkgen ladder strongarm dac_tg
+DRAFTED := int1_core ota2 cmfb2 bias clkgen ladder strongarm dac_tg
 .PHONY: drafts
 drafts:
 	@for cell in $(DRAFTED); do $(TCLSH) scripts/draft/leaf.tcl scripts/draft/$$cell.tcl cells/$$cell.sch cells/$$cell.sym; done

@@ -1,4 +1,4 @@
-ota1_offset: input-referred offset of ota1 with cmfb1 clocked, unity differential feedback
+ota1_offset: input-referred offset of the integrator-1 OTA with its CMFB clocked, unity differential feedback
 
 * supply ramp from zero, every capacitor starts without charge
 vsupply vdd 0 pwl(0 0 100n {vdd})
@@ -17,8 +17,12 @@ rp1b p1b_source p1b 200
 rp2 p2_source p2 200
 rp2b p2b_source p2b 200
 
-xota inp inn outp outn cmc vbn ib1 vdd 0 ota1
-xcmfb outp outn vcm vbn cmc p1 p1b p2 p2b vdd 0 cmfb1
+* The pair gates join the Cf1 nets, as in int1, so Cf1 lies across the feedback
+* resistor and Cs1 loads each gate from the DAC side.
+xcore botp botn inn inp inn inp inn inp outp outn cmc cmc vbn vcm ib1
++ p1 p1b p2 p2b vdd 0 int1_core
+rdacp botp vcm 300
+rdacn botn vcm 300
 
 * Each output drives the opposite input through a 0.4 V level shift, which
 * puts the inputs at VCMI while the outputs sit at VCM. Under unity
@@ -28,8 +32,6 @@ vshiftp outn inp_shift 0.4
 vshiftn outp inn_shift 0.4
 rinp inp_shift inp 1k
 rinn inn_shift inn 1k
-cinp inp 0 200f
-cinn inn 0 200f
 
 * heavy load damps the unity-feedback loop
 cloadp outp 0 2p

@@ -97,3 +97,36 @@ Converter deck run twice
 
 The first converter deck ran its transient inside the control block, and ngspice's batch mode then ran
 the .tran line a second time, so the bench hit its time limit. The control block now ends in quit.
+
+OTA1 layout via ends
+--------------------
+
+The first drawing of OTA1 had 856 Magic DRC errors, all via.5a (metal1 end overlap of via1), on a
+flattened layout checked in Magic's full rules. Each via1 sat on a source or drain strip of the device
+generator, which is 0.23 µm wide, so the strip's metal1 reached past the 0.26 µm via only along its
+length and not across the via's full width. Every via1 now carries its own metal1 pad of 0.26 by
+0.32 µm and metal2 pad of 0.32 by 0.26 µm, and the part passes drc and lvs (signoff run on a
+configuration of the part alone, --only drc,lvs).
+
+Capacitor array pitch against capm.11
+-------------------------------------
+
+With the Cs1/Cf1 units at a column pitch of 7.6 um, the metal3 of each bottom plate came within
+1.09 um of its neighbour's capm, and Magic's full rules flagged capm.11 (1.34 um to unrelated metal3)
+on every unit (Magic DRC of the array alone). The pitch is now 8.0 um, and the channel tracks keep
+1.4 um from every capm.
+
+Floating shield line under the capacitor array
+----------------------------------------------
+
+The metal4 link that ties the lower shield line to the dummy ring stopped 60 nm short of the dummy
+column, so the line was a net of its own in the extracted netlist and Magic reported a metal4 spacing
+error (``signoff run`` with drc and lvs on the array alone). The link now overlaps the dummy column by
+1 um.
+
+Tap contacts of abutting NMOS guard rings
+-----------------------------------------
+
+At the 1.78 um column pitch that the PMOS guard rings need to share their sides, the NMOS guard rings
+sat 30 nm apart and their side contacts broke licon.2 (Magic DRC of CMFB1 alone). The NMOS rings are
+now drawn without side contacts and the gap is filled with tap and local interconnect.

@@ -124,7 +124,7 @@ file mkdir $scratch
 proc same {generated committed} {
     expr {[exec cat $generated] eq [exec cat $committed] ? "same" : "differs"}
 }
-foreach cell {ota1 ota2 cmfb1 cmfb2 bias clkgen ladder strongarm dac_tg} {
+foreach cell {int1_core ota2 cmfb2 bias clkgen ladder strongarm dac_tg} {
     check "$cell schematic from its device list" {
         exec tclsh $draft/leaf.tcl $draft/$cell.tcl $scratch/$cell.sch $scratch/$cell.sym
         list [same $scratch/$cell.sch $root/cells/$cell.sch] [same $scratch/$cell.sym $root/cells/$cell.sym]

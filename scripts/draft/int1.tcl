@@ -23,14 +23,6 @@ puts $out "* stage-1 integrator, a1 = Cs1/Cf1 = 1/2
 * reference or short onto the bottom plates in phi2
 xdac D1P D1N M1 M1B P2 P2B REFP REFN vinp vinn VDD VSS dac_tg
 
-* sampling capacitors, four 50 fF units a side
-[caps XCSP 4 topp vinp 4.85 {50 fF unit, shared with Cf1 for an exact ratio}]
-[caps XCSN 4 topn vinn 4.85 {50 fF unit, shared with Cf1 for an exact ratio}]
-
-* integrating capacitors, eight units a side
-[caps XCFP 8 vgp V1P 4.85 {50 fF unit}]
-[caps XCFN 8 vgn V1N 4.85 {50 fF unit}]
-
 * Reset shorts the outputs and holds both virtual grounds at VCMI. Tying them to VCMI
 * rather than to each other also sets their common mode, which no other path does.
 [mos XRON V1P R1 V1N VSS nfet_01v8_lvt 4 0.15 {short near 0.8 V, about 2.5 kohm at ss_cold with its PMOS}]
@@ -38,17 +30,24 @@ xdac D1P D1N M1 M1B P2 P2B REFP REFN vinp vinn VDD VSS dac_tg
 [mos XRGP vgp R1 VCMI VSS nfet_01v8 2 0.15 {about 1 kohm at 0.4 V, clears 400 fF in a few ns}]
 [mos XRGN vgn R1 VCMI VSS nfet_01v8 2 0.15 {matches the other virtual-ground switch}]
 
-* the OTA's INN pin faces V1P, so a positive input raises V1P
-xota vgn vgp V1P V1N cmc vbn IB VDD VSS ota1
-xcmfb V1P V1N VCM vbn cmc P1 P1B P2 P2B VDD VSS cmfb1
+* OTA1, CMFB1, Cs1 and Cf1; the OTA's INN gate faces V1P, so a positive input raises V1P
+xcore vinp vinn topp topn vgp vgn gatep gaten V1P V1N cmc cmgate vbn VCM IB
++ P1 P1B P2 P2B VDD VSS int1_core
 
-* estimated wire loads
+* The core brings out the pair gates apart from the Cf1 and switch nets, and the sink
+* gates apart from the CMFB output, so that ota1_ac can break both loops there.
+rjoinp gatep vgp 2
+rjoinn gaten vgn 2
+rjoinc cmgate cmc 2
+
+* estimated wire loads outside the core
 cwop V1P VSS 15f
 cwon V1N VSS 15f
 cwbp vinp VSS 5f
 cwbn vinn VSS 5f
-cwgp vgp VSS 3f
-cwgn vgn VSS 3f
+cwjp gatep VSS 1f
+cwjn gaten VSS 1f
+cwjc cmgate VSS 1f
 
 .ends"
 close $out
