@@ -130,3 +130,23 @@ Tap contacts of abutting NMOS guard rings
 At the 1.78 um column pitch that the PMOS guard rings need to share their sides, the NMOS guard rings
 sat 30 nm apart and their side contacts broke licon.2 (Magic DRC of CMFB1 alone). The NMOS rings are
 now drawn without side contacts and the gap is filled with tap and local interconnect.
+
+Routing coupling in the Cs1/Cf1 array
+-------------------------------------
+
+The array's channels, trunk bundles and crossing lines ran top-plate and bottom-plate nets side by side
+at 0.35 to 0.4 um. In the extracted int1_core (``signoff run signoff/int1_core.toml``, coupling
+capacitors summed by net pair) TOPP held 27.3 fF to V1P, VGP held 27.2 fF to V1P where the Cf1 units
+account for about 20 fF, and the stage-1 gain Cs1/Cf1 of int1_step on the extracted core was 8 % low.
+Each channel now carries plates of one kind. Top-plate tracks run on metal4 over a VSS plane, and
+trunks and crossing lines are grouped by plate kind with VSS between the groups. The VG and V1 pins
+are on risers beside the axis, which removes the parallel VG and V1 tracks below the array. The same
+sums are now 1.4 fF (TOPP to V1P) and 21.0 fF (VGP to V1P). Of the 1.4 fF, about 0.74 fF is the
+coupling between neighbouring units in a row, which the pitch fixes.
+
+Crossing lines against the VSS landing
+--------------------------------------
+
+With the crossing lines at the minimum metal3 spacing, the first signal line came within 0.25 um of the
+0.5 um via pad that lands VSS on the lowest line, and both KLayout and Magic reported m3.2
+(``signoff run signoff/int1_core.toml``). The signal lines now start at y = 4.05 um in the array.

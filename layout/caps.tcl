@@ -18,14 +18,16 @@ namespace eval caps {
     variable bottom_net {A VINP B VINN C V1P D V1N}
     variable swap {TOPP TOPN TOPN TOPP VINP VINN VINN VINP VGP VGN VGN VGP V1P V1N V1N V1P}
 
-    # channel level of each plate
-    variable top_level {A 1 B 1 C 0 D 0}
-    variable bottom_level {A 3 B 3 C 2 D 2}
+    # channel slots, 0.34 um wide at 0.64 um pitch inside the metal3 band that capm.11 leaves
+    variable slot_w 0.34
+    variable slot_pitch 0.64
 
-    # left trunks, innermost first
-    variable trunks {VGN TOPN V1N VINN VGP TOPP V1P VINP}
-    # crossing lines under the array, bottom up, with p and n neighbours mirrored
-    variable cross_order {VSS VGP TOPP V1P VINP VINN V1N TOPN VGN VSS}
+    # trunk slots at each side, innermost first, top plates and bottom plates split by VSS
+    variable trunks {VGN TOPN VGP TOPP VSS V1N V1P VINN VINP}
+    # crossing lines under the array, bottom up, each group reading the same from either end with P and N swapped
+    variable line_order {VSS V1N VINN VINP V1P VSS VGN TOPN TOPP VGP VSS}
+    # pins on risers from the crossing lines, as offsets from the axis on the P side
+    variable risers {VGP 5.0 V1P 7.75}
 
     variable width 0
 }
@@ -79,28 +81,44 @@ proc caps::tile_y {row} {
     return [expr {$y_bottom_dummy + (4 - $row) * $pitch_y}]
 }
 
-# top edge of a channel level below a row
-proc caps::level_y {row level} {
-    return [expr {[tile_y $row] - 1.2 - 0.75 * $level}]
+# lower edge of a slot, counted from the top, in the channel just above a row
+proc caps::slot_y {row slot} {
+    variable slot_w
+    variable slot_pitch
+    set high [expr {[tile_y $row] + 9.16}]
+    return [expr {$high - 0.255 - $slot_w - $slot * $slot_pitch}]
 }
 
 proc caps::trunk_x {net} {
     variable trunks
     variable x0
-    set slot [lsearch $trunks $net]
-    return [expr {$x0 - 1.5 - 1.4 * $slot}]
+    return [expr {$x0 - 1.0 - 1.4 * [lsearch $trunks $net]}]
 }
 
+# lower edge of a crossing line, by its net or its index
+proc caps::line_y {line} {
+    variable line_order
+    set index [expr {[string is integer $line] ? $line : [lsearch $line_order $line]}]
+    if {$index == 0} {
+        return 3.3
+    }
+    return [expr {4.05 + 0.64 * ($index - 1)}]
+}
+
+# metal3 to metal4 at a centre point, inside wires of the slot width
+proc caps::via {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
 proc caps::draw {} {
     variable width
     variable rows
     variable top_net
     variable bottom_net
     variable swap
-    variable top_level
-    variable bottom_level
     variable trunks
-    variable cross_order
+    variable line_order
+    variable risers
+    variable slot_w
     variable tile_w
     variable tile_h
     variable x0
@@ -147,60 +165,164 @@ proc caps::draw {} {
     set vss_pin [pin metal3 $x $ring_top [expr {$width - $x}] [expr {$ring_top + 1.0}]]
     rect {*}$vss_pin
 
-    # stubs and channel tracks, left half and its mirror
-    set track_end [dict create]
+    # Even rows reach up for their top plates and down for their bottom plates, odd rows
+    # the other way round, so every channel carries plates of one kind only.
+    set tracks [dict create]
+    set crossings [dict create]
     for {set row 0} {$row < 4} {incr row} {
         for {set column 0} {$column <= 2} {incr column} {
             set group [lindex $rows $row $column]
             set x [tile_x $column]
             set y [tile_y $row]
-            foreach {net level stub_x1 stub_y2} [list \
-                    [dict get $top_net $group] [dict get $top_level $group] [expr {$x + 2.425}] [expr {$y + 0.6}] \
-                    [dict get $bottom_net $group] [dict get $bottom_level $group] [expr {$x + 6.25}] [expr {$y + 0.5}]] {
-                set top [level_y $row $level]
-                set stub_x2 [expr {$stub_x1 + 0.4}]
-                both metal4 $stub_x1 [expr {$top - 0.4}] $stub_x2 $stub_y2
-                both via3 [expr {$stub_x1 + 0.04}] [expr {$top - 0.36}] [expr {$stub_x2 - 0.04}] [expr {$top - 0.04}]
-                dict set track_end $row,$level [list $net $stub_x2]
+            set near [expr {$group in {A B}}]
+            foreach kind {top bottom} {
+                set up [expr {($row % 2 == 0) == ($kind eq "top")}]
+                set channel [expr {$up ? $row : $row + 1}]
+                # the edge channels hold two tracks, which keep a strip of plane towards the row
+                set inset [expr {$channel == 0 || $channel == 4}]
+                set near_slot [expr {$up ? 3 - $inset : $inset}]
+                set slot [expr {$near ? $near_slot : $near_slot + ($up ? -1 : 1)}]
+                set y1 [slot_y $channel $slot]
+                set y2 [expr {$y1 + $slot_w}]
+                if {$kind eq "top"} {
+                    set net [dict get $top_net $group]
+                    set x1 [expr {$x + 2.425}]
+                    set plate [expr {$up ? $y + 4.65 : $y + 0.6}]
+                } else {
+                    set net [dict get $bottom_net $group]
+                    set x1 [expr {$x + 6.25}]
+                    set plate [expr {$up ? $y + 4.75 : $y + 0.5}]
+                    both via3 [expr {$x1 + 0.04}] [expr {$y1 + 0.01}] [expr {$x1 + 0.36}] [expr {$y2 - 0.01}]
+                }
+                set x2 [expr {$x1 + 0.4}]
+                both metal4 $x1 [expr {min($plate, $y1)}] $x2 [expr {max($plate, $y2)}]
+                set key $channel,$slot
+                if {[dict exists $tracks $key]} {
+                    set x2 [expr {max($x2, [lindex [dict get $tracks $key] 2])}]
+                }
+                dict set tracks $key [list $kind $net $x2]
+                if {$kind eq "top" && !$near} {
+                    dict lappend crossings $channel,$near_slot $x1
+                }
             }
         }
     }
-    set trunk_top [dict create]
-    dict for {key value} $track_end {
-        lassign [split $key ,] row level
-        lassign $value net end
-        set top [level_y $row $level]
-        set trunk [trunk_x $net]
-        both metal3 $trunk [expr {$top - 0.4}] $end $top
-        both via3 [expr {$trunk + 0.04}] [expr {$top - 0.36}] [expr {$trunk + 0.96}] [expr {$top - 0.04}]
-        if {![dict exists $trunk_top $net] || [dict get $trunk_top $net] < $top} {
-            dict set trunk_top $net $top
+
+    # shield planes under the top-plate channels, tied to the axis line
+    set axis [expr {$width / 2.0}]
+    set plane_x 20.45
+    foreach row {0 2 4} {
+        set low [expr {[tile_y $row] + 6.39}]
+        set high [expr {[tile_y $row] + 9.16}]
+        rect metal3 $plane_x $low [expr {$width - $plane_x}] $high
+        via $axis [expr {($low + $high) / 2.0}]
+    }
+    set axis_bottom [expr {[tile_y 4] + 1.0}]
+    set axis_top [expr {[tile_y -1] + $tile_h - 1.0}]
+    rect metal4 [expr {$axis - 0.355}] $axis_bottom [expr {$axis + 0.355}] $axis_top
+    via $axis [expr {$axis_bottom + 1.0}]
+    via $axis [expr {$axis_top - 1.0}]
+
+    # The near top-plate track is crossed by the far track's stub nearer the trunks, so it
+    # passes under that stub on metal3, in a notch of the shield plane.
+    set gaps [dict create]
+    dict for {key stubs} $crossings {
+        lassign [split $key ,] row slot
+        set y1 [slot_y $row $slot]
+        set y2 [expr {$y1 + $slot_w}]
+        set end [lindex [dict get $tracks $key] 2]
+        foreach stub $stubs {
+            if {$stub > $end} continue
+            set notch_low [expr {$slot == 3 ? [tile_y $row] + 6.39 : $y1 - 0.3}]
+            set notch_high [expr {$slot == 0 ? [tile_y $row] + 9.16 : $y2 + 0.3}]
+            box [um [expr {$stub - 0.955}]] [um $notch_low] [um [expr {$stub + 1.355}]] [um $notch_high]
+            erase metal3
+            box [um [expr {$width - $stub - 1.355}]] [um $notch_low] [um [expr {$width - $stub + 0.955}]] [um $notch_high]
+            erase metal3
+            both metal3 [expr {$stub - 0.655}] $y1 [expr {$stub + 1.055}] $y2
+            both via3 [expr {$stub - 0.625}] [expr {$y1 + 0.01}] [expr {$stub - 0.305}] [expr {$y2 - 0.01}]
+            both via3 [expr {$stub + 0.705}] [expr {$y1 + 0.01}] [expr {$stub + 1.025}] [expr {$y2 - 0.01}]
+            dict lappend gaps $key $stub
         }
     }
 
-    # trunks down to the pins, crossing lines joining each net's two trunks
-    set pins [dict create]
-    foreach net $trunks {
-        set mirror_net [dict get $swap $net]
-        set cross_y [expr {3.3 + 0.75 * [lsearch $cross_order $net]}]
-        set near_x [trunk_x $net]
-        set far_x [expr {$width - [trunk_x $mirror_net] - 1.0}]
-        rect metal4 $near_x 1.5 [expr {$near_x + 1.0}] [dict get $trunk_top $net]
-        rect metal4 $far_x 1.5 [expr {$far_x + 1.0}] [dict get $trunk_top $mirror_net]
-
-        rect metal3 $near_x $cross_y [expr {$far_x + 1.0}] [expr {$cross_y + 0.4}]
-        rect via3 [expr {$near_x + 0.04}] [expr {$cross_y + 0.04}] [expr {$near_x + 0.96}] [expr {$cross_y + 0.36}]
-        rect via3 [expr {$far_x + 0.04}] [expr {$cross_y + 0.04}] [expr {$far_x + 0.96}] [expr {$cross_y + 0.36}]
-        dict set pins $net [list [pin metal4 $near_x 1.5 [expr {$near_x + 1.0}] 2.5] \
-                [pin metal4 $far_x 1.5 [expr {$far_x + 1.0}] 2.5]]
+    # tracks: top plates on metal4 over the plane, down to metal3 before the dummy column
+    set drop_x 19.795
+    set trunk_top [dict create]
+    dict for {key value} $tracks {
+        lassign [split $key ,] row slot
+        lassign $value kind net end
+        set y1 [slot_y $row $slot]
+        set y2 [expr {$y1 + $slot_w}]
+        set trunk [trunk_x $net]
+        if {$kind eq "top"} {
+            set start $drop_x
+            if {[dict exists $gaps $key]} {
+                foreach stub [lsort -real [dict get $gaps $key]] {
+                    both metal4 $start $y1 [expr {$stub - 0.3}] $y2
+                    set start [expr {$stub + 0.7}]
+                }
+            }
+            both metal4 $start $y1 $end $y2
+            both via3 [expr {$drop_x + 0.005}] [expr {$y1 + 0.01}] [expr {$drop_x + 0.325}] [expr {$y2 - 0.01}]
+            both metal3 [expr {$trunk - 0.19}] $y1 [expr {$drop_x + 0.355}] $y2
+        } else {
+            both metal3 [expr {$trunk - 0.19}] $y1 $end $y2
+        }
+        both via3 [expr {$trunk - 0.16}] [expr {$y1 + 0.01}] [expr {$trunk + 0.16}] [expr {$y2 - 0.01}]
+        if {![dict exists $trunk_top $net] || [dict get $trunk_top $net] < $y2} {
+            dict set trunk_top $net $y2
+        }
     }
 
-    # shield lines at both ends of the crossing, tied to the dummy columns
+    # trunks: each slot holds a net on the left and its mirror net on the right
+    set pins [dict create]
+    dict set trunk_top VSS [expr {[tile_y 0] + 9.16}]
+    foreach net $trunks {
+        set mirror_net [dict get [concat $swap VSS VSS] $net]
+        set x [trunk_x $net]
+        set top [dict get $trunk_top $net]
+        foreach side {left right} side_net [list $net $mirror_net] {
+            set centre [expr {$side eq "left" ? $x : $width - $x}]
+            if {($side eq "left" && $net in {TOPN VINN}) || ($side eq "right" && $side_net in {TOPP VINP})} {
+                set pin [pin metal4 [expr {$centre - 0.5}] 1.5 [expr {$centre + 0.5}] 2.5]
+                rect {*}$pin
+                dict set pins $side_net [list $pin]
+                set bottom 2.5
+            } else {
+                set bottom [line_y $side_net]
+            }
+            rect metal4 [expr {$centre - 0.25}] $bottom [expr {$centre + 0.25}] $top
+        }
+    }
+
+    # crossing lines joining each net's two trunks, pins on risers near the axis
     set link_x [expr {[tile_x -1] + 6.21}]
-    both metal4 $link_x 3.3 [expr {$link_x + 0.48}] [expr {$ring_bottom + 1.0}]
-    foreach cross_y [list 3.3 [expr {3.3 + 0.75 * ([llength $cross_order] - 1)}]] {
-        rect metal3 $link_x $cross_y [expr {$width - $link_x}] [expr {$cross_y + 0.4}]
-        both via3 [expr {$link_x + 0.08}] [expr {$cross_y + 0.04}] [expr {$link_x + 0.4}] [expr {$cross_y + 0.36}]
+    for {set index 0} {$index < [llength $line_order]} {incr index} {
+        set net [lindex $line_order $index]
+        set y1 [line_y $index]
+        set y2 [expr {$y1 + ($index == 0 ? 0.4 : $slot_w)}]
+        set left [trunk_x $net]
+        set right [expr {$width - [trunk_x [dict get [concat $swap VSS VSS] $net]]}]
+        rect metal3 [expr {$left - 0.19}] $y1 [expr {$right + 0.19}] $y2
+        foreach x [list $left $right] {
+            via $x [expr {($y1 + $y2) / 2.0}]
+        }
+        if {$net eq "VSS"} {
+            both via3 [expr {$link_x + 0.08}] [expr {$y1 + 0.01}] [expr {$link_x + 0.4}] [expr {$y1 + 0.33}]
+        }
+    }
+    both metal4 $link_x 3.3 [expr {$link_x + 0.48}] [expr {[tile_y 4] + 1.0}]
+    dict for {net offset} $risers {
+        foreach side_net [list $net [dict get $swap $net]] sign {1 -1} {
+            set x [expr {$axis + $sign * $offset}]
+            set y1 [line_y $side_net]
+            rect metal4 [expr {$x - 0.2}] 2.5 [expr {$x + 0.2}] [expr {$y1 + $slot_w}]
+            via $x [expr {$y1 + $slot_w / 2.0}]
+            set pin [pin metal4 [expr {$x - 0.5}] 1.5 [expr {$x + 0.5}] 2.5]
+            rect {*}$pin
+            dict set pins $side_net [list $pin]
+        }
     }
 
     dict set pins VSS [list $vss_pin]

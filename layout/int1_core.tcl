@@ -101,30 +101,20 @@ load int1_core
 cellname filepath int1_core $out
 
 # outputs: OTA, CMFB and Cf1 bottom plates; metal4 runs straight over the OTA on the
-# OTA's own output trunks, metal3 tracks in the channel below the capacitor array
-foreach side {N P} sign {-1 1} {
-    set x [expr {$axis + $sign * 7.75}]
-    vwire metal4 $x -22.6 99.25 1.3
+# OTA's own output trunks up to the array's pins
+foreach side {N P} {
+    lassign [centre $caps V1$side] x top
+    vwire metal4 $x -22.6 $top 1.3
     lassign [centre $cmfb OUT$side] cx cy
     via3 $cx $cy
     lassign [centre $ota OUT$side] ox oy
     via3 $x $oy
-    lassign [centre $caps V1$side [expr {$side eq "N" ? 0 : 1}]] px py
-    via3 $x 99.0
-    hwire metal3 99.0 $x $px 0.5
-    via3 $px 99.0
-    vwire metal4 $px 99.0 $py 1.0
 }
 
 # virtual grounds, brought down beside the pair gates
-foreach side {N P} sign {-1 1} {
-    lassign [centre $caps VG$side [expr {$side eq "N" ? 0 : 1}]] px py
-    set stub [expr {$axis + $sign * 5.0}]
-    vwire metal4 $px 100.0 $py 1.0
-    via3 $px 100.0
-    hwire metal3 100.0 $px $stub 0.5
-    via3 $stub 100.0
-    vwire metal4 $stub 97.9 100.25 1.0
+foreach side {N P} {
+    lassign [centre $caps VG$side] x top
+    vwire metal4 $x 97.9 $top 1.0
     set gate [expr {$side eq "N" ? "INP" : "INN"}]
     lassign [centre $ota $gate] gx gy
     via3 $gx $gy
@@ -194,10 +184,10 @@ proc expose_pin {name pins net {index 0}} {
     lassign [lindex [dict get $pins $net] $index] layer x1 y1 x2 y2
     expose $name $layer $x1 $y1 $x2 $y2
 }
-expose_pin VINP $caps VINP 1
-expose_pin VINN $caps VINN 0
-expose_pin TOPP $caps TOPP 1
-expose_pin TOPN $caps TOPN 0
+expose_pin VINP $caps VINP
+expose_pin VINN $caps VINN
+expose_pin TOPP $caps TOPP
+expose_pin TOPN $caps TOPN
 expose VGP metal4 70.5 98.0 71.5 99.0
 expose VGN metal4 60.5 98.0 61.5 99.0
 expose GATEP metal4 67.9 97.0 69.1 98.0
