@@ -129,3 +129,41 @@ Second review
      - A phi1-transparent latch followed by a latch open while phi1 is low, a flip-flop on the falling
        edge of phi1. The bench changes the input at the falling clock edge of cycle 0.
      - v1_hold row at every corner; agreement once the model exists.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - Drawn as one flat leaf, the integrator-1 core has no place where ota1_ac can break the
+       differential loop (pair gates against the Cf1 and switch net) or the common-mode loop (sink gates
+       against the CMFB output).
+     - int1_core brings out GATEP and GATEN apart from VGP and VGN, and CMGATE apart from CMC, each pair
+       drawn as adjacent metal4 pins. spice/int1.spice joins each pair through 2 Ω and 1 fF, and ota1_ac
+       probes between them with the core's own Cs1 and Cf1.
+     - ota1_gain, ota1_pm and ota1_cm_pm on the extracted core at every corner (ota1_ac).
+   * - T2
+     - A gain row in the core's own configuration cannot run, because ota1_ac needs the bias cell, and
+       capacitance-only extraction leaves DC gain unchanged.
+     - The configuration int1_core has its own deck, int1_core_ac, with the core as its only cell and IB,
+       VCMI and VCM from bench sources through their bench resistances. Its one row is ota1_pm.
+     - ota1_pm, drc and lvs in the int1_core configuration at tt, ss_cold and ff_hot.
+   * - T3
+     - A planted fault in the drawn core's schematic never reaches a simulation, because the benches run
+       the extraction and lvs fails first.
+     - Both planted circuit faults sit outside the core. The layout fault is a patch to the core's
+       drawing script.
+     - The circuit fault on the clock generator (reset_outside_phi1) and the layout fault on the core
+       (lvs of int1_core).
+   * - T5
+     - CI runs every configuration in signoff/, so one that adds the crossing corners would put their
+       failing rows into CI.
+     - The crossing corners live in benches/crossings.toml, which `make crossings` runs outside CI.
+     - `make crossings`, recorded in doc/crossings.rst.
