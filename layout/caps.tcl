@@ -32,23 +32,6 @@ namespace eval caps {
     variable width 0
 }
 
-proc caps::um {value} {
-    return [format %.3fum $value]
-}
-
-proc caps::pin {layer x1 y1 x2 y2} {
-    set rect [list $layer]
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend rect [format %.3f $value]
-    }
-    return $rect
-}
-
-proc caps::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 proc caps::both {layer x1 y1 x2 y2} {
     variable width
     rect $layer $x1 $y1 $x2 $y2

@@ -29,27 +29,10 @@ namespace eval cmfb {
     variable shared {P2 P1 VSS VCM VBN VDD P1B P2B}
 }
 
-proc cmfb::um {value} {
-    return [format %.3fum $value]
-}
-
-proc cmfb::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 proc cmfb::both {layer x1 y1 x2 y2} {
     variable axis
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {2 * $axis - $x2}] $y1 [expr {2 * $axis - $x1}] $y2
-}
-
-proc cmfb::pin {layer x1 y1 x2 y2} {
-    set rect [list $layer]
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend rect [format %.3f $value]
-    }
-    return $rect
 }
 
 # device placed by the centre of its guard ring

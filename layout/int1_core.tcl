@@ -4,9 +4,6 @@
 set here [file dirname [file normalize [info script]]]
 set out [file normalize build/layout]
 file mkdir $out
-foreach part {ota1 caps cmfb} {
-    source [file join $here $part.tcl]
-}
 
 proc um {value} {
     return [format %.3fum $value]
@@ -15,6 +12,19 @@ proc um {value} {
 proc rect {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+}
+
+# a pin rectangle as the parts return it
+proc pin {layer x1 y1 x2 y2} {
+    set rect [list $layer]
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend rect [format %.3f $value]
+    }
+    return $rect
+}
+
+foreach part {ota1 caps cmfb} {
+    source [file join $here $part.tcl]
 }
 
 # metal3 to metal4 at a point
