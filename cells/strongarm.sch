@@ -18,13 +18,13 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=DM}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {signal input, area sets the offset} 30 50 0 0 0.2 0.2 {}
+T {signal input, more area gave no less offset} 30 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {signal input, area sets the offset} 290 50 0 0 0.2 0.2 {}
+T {signal input, more area gave no less offset} 290 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=S3}
@@ -67,30 +67,30 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l35 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {tail switch, sets the integration current} 30 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 0 {name=M5 W=2 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l37 sig_type=std_logic lab=OUTM}
 C {devices/lab_pin.sym} 280 330 0 0 {name=l38 sig_type=std_logic lab=DM}
 C {devices/lab_pin.sym} 240 300 0 0 {name=l39 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {latch nmos, small against the pairs} 290 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {latch nmos, long for matching} 290 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=M6 W=2 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l41 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 540 330 0 0 {name=l42 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l43 sig_type=std_logic lab=OUTM}
 C {devices/lab_pin.sym} 540 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {latch nmos, small against the pairs} 550 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latch nmos, long for matching} 550 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 300 0 0 {name=M7 W=2 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l46 sig_type=std_logic lab=OUTM}
 C {devices/lab_pin.sym} 760 300 0 0 {name=l47 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 800 300 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {latch pmos, regenerates at 1.62 V} 810 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 300 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latch pmos, long for matching} 810 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 300 0 0 {name=M8 W=2 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 330 0 0 {name=l50 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l51 sig_type=std_logic lab=OUTM}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {latch pmos, regenerates at 1.62 V} 1070 350 0 0 0.2 0.2 {}
+T {latch pmos, long for matching} 1070 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 330 0 0 {name=l54 sig_type=std_logic lab=OUTM}

@@ -150,3 +150,30 @@ Crossing lines against the VSS landing
 With the crossing lines at the minimum metal3 spacing, the first signal line came within 0.25 um of the
 0.5 um via pad that lands VSS on the lowest line, and both KLayout and Magic reported m3.2
 (``signoff run signoff/int1_core.toml``). The signal lines now start at y = 4.05 um in the array.
+Comparator offset, first attempt: larger input pairs
+----------------------------------------------------
+
+The comparator offset sigma was 10.27 mV over 30 fixed-seed samples against the 10 mV limit
+(comp_offset, tt, `signoff sim signoff/antova.toml comp_offset --corner tt --samples 30`). The four
+input devices were widened from 4/0.5 to 8/0.5, which halves their offset variance. Sigma stayed at
+10.40 mV over the same 30 samples, so the limit was still missed and the input devices were not the
+main source. The change was dropped.
+
+Comparator offset, second attempt: longer latch devices
+-------------------------------------------------------
+
+The cross-coupled latch devices were 1/0.15, the smallest devices in the signal path. They were made
+2/0.3, four times the area at the same W/L. Sigma fell to 7.78 mV over the same 30 samples (comp_offset,
+tt), which meets the 10 mV limit, and the mean offset is 2.8 mV. The nominal trip error moved from
+4.85 to 1.85 mV at tt, -30.95 to -24.65 mV at ss_cold and -21.95 to -15.15 mV at ss_hot (comp_offset
+without samples). At ff_hot the old comparator gave no figure, because its fine ramp missed the trip,
+and the new one reads 13.15 mV. This is the design that was kept.
+
+Comparator offset, third attempt: longer degeneration devices as well
+---------------------------------------------------------------------
+
+With the 2/0.3 latch devices, the four degeneration devices were also taken from 0.5/1.6 to 1/3.2,
+the same resistance at four times the area. Sigma fell further to 7.08 mV (comp_offset, tt, 30
+samples), but the nominal trip error grew to -34.95 mV at ss_cold, -23.95 mV at ss_hot and 33.35 mV at
+ff_hot. That common-mode shift costs more than the 0.7 mV of sigma gained, so the degeneration
+devices were left at 0.5/1.6.

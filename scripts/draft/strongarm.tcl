@@ -8,8 +8,8 @@ port Q out
 port QB out
 port VDD io
 port VSS io
-mos M1 nfet_01v8_lvt 4 0.5 1 DM INP S1 VSS {signal input, area sets the offset}
-mos M2 nfet_01v8_lvt 4 0.5 1 DP INN S2 VSS {signal input, area sets the offset}
+mos M1 nfet_01v8_lvt 4 0.5 1 DM INP S1 VSS {signal input, more area gave no less offset}
+mos M2 nfet_01v8_lvt 4 0.5 1 DP INN S2 VSS {signal input, more area gave no less offset}
 mos M3 nfet_01v8_lvt 4 0.5 1 DP THP S3 VSS {threshold input, matched to the signal inputs}
 mos M4 nfet_01v8_lvt 4 0.5 1 DM THN S4 VSS {threshold input, matched to the signal inputs}
 mos M26 nfet_01v8 0.5 1.6 1 S1 VDD TAIL VSS {always on, about 6 kohm, linearizes the branch}
@@ -17,10 +17,10 @@ mos M27 nfet_01v8 0.5 1.6 1 S2 VDD TAIL VSS {always on, about 6 kohm, linearizes
 mos M28 nfet_01v8 0.5 1.6 1 S3 VDD TAIL VSS {always on, about 6 kohm, linearizes the branch}
 mos M29 nfet_01v8 0.5 1.6 1 S4 VDD TAIL VSS {always on, about 6 kohm, linearizes the branch}
 mos M13 nfet_01v8 2 0.15 1 TAIL CK VSS VSS {tail switch, sets the integration current}
-mos M5 nfet_01v8 1 0.15 1 OUTM OUTP DM VSS {latch nmos, small against the pairs}
-mos M6 nfet_01v8 1 0.15 1 OUTP OUTM DP VSS {latch nmos, small against the pairs}
-mos M7 pfet_01v8 1 0.15 1 OUTM OUTP VDD VDD {latch pmos, regenerates at 1.62 V}
-mos M8 pfet_01v8 1 0.15 1 OUTP OUTM VDD VDD {latch pmos, regenerates at 1.62 V}
+mos M5 nfet_01v8 2 0.3 1 OUTM OUTP DM VSS {latch nmos, long for matching}
+mos M6 nfet_01v8 2 0.3 1 OUTP OUTM DP VSS {latch nmos, long for matching}
+mos M7 pfet_01v8 2 0.3 1 OUTM OUTP VDD VDD {latch pmos, long for matching}
+mos M8 pfet_01v8 2 0.3 1 OUTP OUTM VDD VDD {latch pmos, long for matching}
 mos M9 pfet_01v8 0.42 0.15 1 OUTM CK VDD VDD {precharge, minimum width}
 mos M10 pfet_01v8 0.42 0.15 1 OUTP CK VDD VDD {precharge, minimum width}
 mos M11 pfet_01v8 0.42 0.15 1 DM CK VDD VDD {precharge, minimum width}
