@@ -57,3 +57,19 @@ drafts:
 	@for cell in $(DRAFTED); do $(TCLSH) scripts/draft/leaf.tcl scripts/draft/$$cell.tcl cells/$$cell.sch cells/$$cell.sym; done
 	$(TCLSH) scripts/draft/int1.tcl spice/int1.spice
 	$(TCLSH) scripts/draft/int2.tcl spice/int2.spice
+
+# fixed-seed mismatch run of the converter at typical, recorded in doc/mismatch.rst, not in CI
+.PHONY: mismatch crossings
+JOBS ?= 3
+mismatch: netlists logic
+	signoff sim signoff/antova.toml convert --corner tt --samples 10 -j $(JOBS) --out build/mismatch; \
+	status=$$?; \
+	grep -H -E '^(code[1-8]|max_error_lsb9|startup_code|startup_error_lsb9|decimator_mismatches) =' \
+	    build/mismatch/spec/convert/tt*/command.log; \
+	exit $$status
+
+# each block's shortest bench once at each crossing corner, recorded in doc/crossings.rst, not in CI
+CROSSINGS := ff_hot_low_supply,ff_cold,ss_cold_passives_low,ff_hot_passives_high
+SHORTEST := ota1_ac ota2_ac int1_step comp_offset ota1_offset ota2_offset clkgen_check logic_cosim
+crossings: netlists logic
+	signoff sim benches/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
