@@ -61,7 +61,7 @@ drafts:
 # fixed-seed mismatch run of the converter at typical, recorded in doc/mismatch.rst, not in CI
 .PHONY: mismatch crossings
 JOBS ?= 3
-mismatch: netlists logic
+mismatch: netlists logic layout
 	signoff sim signoff/antova.toml convert --corner tt --samples 10 -j $(JOBS) --out build/mismatch; \
 	status=$$?; \
 	grep -H -E '^(code[1-8]|max_error_lsb9|startup_code|startup_error_lsb9|decimator_mismatches) =' \
@@ -71,5 +71,5 @@ mismatch: netlists logic
 # each block's shortest bench once at each crossing corner, recorded in doc/crossings.rst, not in CI
 CROSSINGS := ff_hot_low_supply,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 SHORTEST := ota1_ac ota2_ac int1_step comp_offset ota1_offset ota2_offset clkgen_check logic_cosim
-crossings: netlists logic
+crossings: netlists logic layout
 	signoff sim benches/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings

@@ -58,14 +58,14 @@ equation applied to the quantizer decisions that the decimator registered.
 
 ## Commands
 
-The project needs the sign-off command `signoff`, installed on the machine, together with ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending. Each command below first runs scripts/setup.sh, which installs the distribution packages that the build uses and stops if a tool of the machine image is missing.
+The project needs the sign-off command `signoff`, installed on the machine, together with ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending. Each command below first runs scripts/setup.sh, which installs the distribution packages that the build uses and stops if a tool of the machine image is missing.
 
 | Purpose | Command |
 |---|---|
 | run the converter at typical and print its codes and errors | `bash scripts/setup.sh && make convert` |
 | run the tests (Tcl and Icarus tests, then `signoff run` on each configuration, then the pending list) | `bash scripts/setup.sh && make test` |
 
-The converter deck runs for about 10 minutes at each corner on one thread.
+The converter deck runs for about 10 minutes at each corner on one thread. Three more targets are not part of CI: `make layout` draws the integrator-1 core into build/layout, `make mismatch` runs the converter with fixed-seed mismatch at tt (doc/mismatch.rst) and `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.rst). doc/int1_core_layout.png was rendered from the drawn core by `$PYTHON_EXE layout/render.py build/layout/int1_core.gds doc/int1_core_layout.png`.
 
 ## Layout of the tree
 
@@ -74,8 +74,9 @@ The converter deck runs for about 10 minutes at each corner on one thread.
 | cells | xschem leaf schematics and symbols |
 | spice | hand-written subcircuits above the leaves |
 | rtl | sequencer and decimator |
-| benches | ngspice decks and Tcl command benches |
+| layout | Magic script of the integrator-1 core and its three parts (OTA1, CMFB1, Cs1/Cf1 array) |
+| benches | ngspice decks, Tcl command benches and the crossing-corner configuration |
 | scripts | design equation, staircase, netlisting, and in scripts/draft the device lists that generate the leaf schematics and the integrator netlists (`make drafts`) |
-| signoff | configuration, the copy of the locked limits, pending list |
-| tests | Tcl tests and their cases |
+| signoff | configurations (the converter, and the drawn integrator-1 core), the copy of the locked limits, pending list |
+| tests | Tcl tests, their cases and the planted-fault patches |
 | doc | design review, failure notes and plots |
