@@ -36,10 +36,11 @@ its benches and rows. It is kept out of signoff/ because CI runs every configura
      - 85
      - high
 
-The figures below come from one run of ``make crossings JOBS=1``, which runs
+The figures below come from one run of ``make crossings JOBS=2``, which runs
 ``signoff sim benches/crossings.toml ota1_ac ota2_ac int1_step comp_offset ota1_offset ota2_offset
 clkgen_check logic_cosim --corner ff_hot_low_supply,ff_cold,ss_cold_passives_low,ff_hot_passives_high
---samples 0``. All are from the schematic, and the offset benches run without mismatch.
+--samples 0``. The OTA1 and integrator-1 figures come from the extracted integrator-1 core, the
+others from the schematic, and the offset benches run without mismatch.
 
 Results
 -------
@@ -55,28 +56,28 @@ Results
      - ff_hot_passives_high
    * - OTA1 DC gain (dB)
      - ota1_gain, at least 60
-     - 62.38
-     - 67.22
-     - 65.00
-     - 68.60
+     - 62.39
+     - 67.23
+     - 65.01
+     - 68.59
    * - OTA1 phase margin (deg)
      - ota1_pm, at least 60
-     - 66.35
-     - 67.34
-     - 63.90
-     - 71.02
+     - 71.68
+     - 72.14
+     - 69.79
+     - 73.36
    * - OTA1 common-mode phase margin (deg)
      - ota1_cm_pm, at least 45
-     - 85.45
-     - 86.00
-     - 86.51
-     - 86.13
+     - 90.94
+     - 91.87
+     - 92.22
+     - 92.19
    * - OTA1 tail drain-source voltage (V)
      - none
-     - 0.906
+     - 0.907
      - 1.099
-     - 0.613
-     - 1.134
+     - 0.612
+     - 1.135
    * - OTA2 DC gain (dB)
      - none
      - 60.32
@@ -103,10 +104,10 @@ Results
      - 1.050
    * - Integrator-1 settling (ns)
      - int1_settling, at most 20
-     - 14.25
-     - 10.61
-     - 13.55
-     - 11.77
+     - 16.10
+     - 11.94
+     - 16.75
+     - 14.53
    * - Comparator trip error, nominal (mV)
      - none (comp_offset judges sigma at tt)
      - -9.35
@@ -121,10 +122,10 @@ Results
      - 0.000
    * - OTA1 output common mode (V)
      - none
-     - 0.814
-     - 0.806
-     - 0.800
-     - 0.808
+     - 0.812
+     - 0.801
+     - 0.798
+     - 0.804
    * - OTA2 offset, nominal (mV)
      - none (ota2_offset judges sigma at tt)
      - 0.000
@@ -164,7 +165,8 @@ Results
 
 Every row holds at every crossing corner, and no block stopped working. The thinnest margins are
 the clock gaps at ff_cold, 23 ps and 36 ps above the 1 ns limit and about 0.08 ns less than at ff_hot.
-The OTA1 gain at ff_hot_low_supply, 2.4 dB above its limit, is the lowest of any corner run so far.
+The OTA1 gain at ff_hot_low_supply, 2.4 dB above its limit, is the lowest of any corner run so far,
+and the slowest integrator-1 settling, 16.75 ns at ss_cold_passives_low, leaves 3.25 ns to its limit.
 
 The comparator's nominal trip error follows the common-mode difference between V1, which sits at VCM,
 and the ladder taps, which scale with the supply. At 1.62 V the ladder threshold is already 20 mV

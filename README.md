@@ -19,24 +19,25 @@ Antova is one column of a column-parallel incremental ADC for a high-frame-rate 
 
 ## Results
 
-Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout or the model. Rows not yet met are listed in signoff/pending, which CI prints.
+Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout or the model. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Rows not yet met are listed in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
-| function_typical | ≤ 4 LSB | 0.753 LSB | convert, tt, schematic |
-| dc_codes | ≤ 4 LSB | 0.753 (tt), 0.502 (ss_cold), 0.502 (ss_hot), 0.860 (ff_hot) LSB | convert, every corner, schematic |
-| startup | ≤ 4 LSB | 0.565 (tt, ss_cold, ss_hot), 1.318 (ff_hot) LSB | convert, every corner, schematic |
-| power | ≤ 4.6 mW | 0.820 mW | convert, tt, schematic |
-| v1_hold | ≤ 10 mV | 0.131 (tt), 0.021 (ss_cold), 0.023 (ss_hot), 0.157 (ff_hot) mV | convert, every corner, schematic |
-| convert_words | 0 | 0 at every corner | convert, every corner, schematic |
-| ota1_gain | ≥ 60 dB | 63.85 (ff_hot) to 69.42 dB | ota1_ac, every corner, schematic |
-| ota1_pm | ≥ 60° | 66.61° (ff_hot) to 69.17° | ota1_ac, every corner, schematic |
-| ota1_cm_pm | ≥ 45° | 85.31° (ff_hot) to 87.50° | ota1_ac, every corner, schematic |
-| int1_settling | ≤ 20 ns | 12.19 (tt) to 14.00 ns (ss_hot) | int1_step, every corner, schematic |
+| function_typical | ≤ 4 LSB | 0.807 LSB | convert, tt, extracted core |
+| dc_codes | ≤ 4 LSB | 0.807 (tt), 0.753 (ss_cold), 0.502 (ss_hot), 0.753 (ff_hot) LSB | convert, every corner, extracted core |
+| startup | ≤ 4 LSB | 0.565 (tt, ss_hot), 0.690 (ss_cold), 1.945 (ff_hot) LSB | convert, every corner, extracted core |
+| power | ≤ 4.6 mW | 0.823 mW | convert, tt, extracted core |
+| v1_hold | ≤ 10 mV | 1.051 (tt), 0.897 (ss_cold), 0.874 (ss_hot), 1.914 (ff_hot) mV | convert, every corner, extracted core |
+| convert_words | 0 | 0 at every corner | convert, every corner, extracted core |
+| ota1_gain | ≥ 60 dB | 63.86 (ff_hot) to 69.42 dB | ota1_ac, every corner, extracted core |
+| ota1_pm | ≥ 60° | 69.83° (tt) to 72.20° | ota1_ac, every corner, extracted core |
+| ota1_cm_pm | ≥ 45° | 90.93° (ff_hot) to 93.84° | ota1_ac, every corner, extracted core |
+| int1_settling | ≤ 20 ns | 13.44 (tt) to 15.60 ns (ss_cold) | int1_step, every corner, extracted core |
+| ota1_pm (int1_core) | ≥ 60° | 71.51° (ff_hot) to 72.14° | int1_core_ac, tt, ss_cold, ff_hot, extracted core alone with bench bias |
 | ota2_pm | ≥ 60° | 74.93° (ff_hot) to 77.36° | ota2_ac, every corner, schematic |
 | ota2_cm_pm | ≥ 45° | 78.99° (ff_hot) to 81.15° | ota2_ac, every corner, schematic |
-| comp_offset | σ ≤ 10 mV | **missed**: σ 10.27 mV | comp_offset, tt, 30 fixed-seed samples, schematic |
-| ota1_offset | σ ≤ 1 mV | σ 0.879 mV | ota1_offset, tt, 30 fixed-seed samples, schematic |
+| comp_offset | σ ≤ 10 mV | σ 7.78 mV | comp_offset, tt, 30 fixed-seed samples, schematic |
+| ota1_offset | σ ≤ 1 mV | σ 0.816 mV | ota1_offset, tt, 30 fixed-seed samples, extracted core |
 | ota2_offset | σ ≤ 2.4 mV | σ 2.056 mV | ota2_offset, tt, 30 fixed-seed samples, schematic |
 | clock_gap_12 | 1 to 3 ns | 1.10 (ff_hot) to 2.27 ns | clkgen_check, every corner, schematic |
 | clock_gap_21 | 1 to 3 ns | 1.12 (ff_hot) to 2.29 ns | clkgen_check, every corner, schematic |
@@ -44,17 +45,18 @@ Every figure names the bench and corner that made it and whether it comes from t
 | logic_words | 0 | 0 at every corner | logic_cosim, every corner, schematic with the logic in d_cosim |
 | agreement | ≤ 2 LSB | not measured: the model is not built | convert against the model |
 | model_sndr | ≥ 48 dB | not measured: the model is not built | model |
+| model_sndr_stretch | ≥ 51 dB (stretch) | not measured: the model is not built | model |
 | ideal_levels, ideal_sqnr | 408 levels, ≤ 0.5 dB | not measured: the ideal model bench is not built | model with ideal blocks |
 | decimator_bench, decimator_reset | 0 | not measured: not built | Icarus |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured: the flow script is not built | OpenROAD |
 
-The figures come from one `bash .ci/run` in a fresh clone (`signoff run signoff/antova.toml`, ending
-SIGNOFF OPEN with every failing item on the pending list), all on the schematic; the convert figures
-were first read from `signoff sim signoff/antova.toml convert --corner C`, one corner a run, and the
-whole run gave the same. ota1_ac prints the tail current source's drain-source voltage: 0.51 V at
-ss_cold and 0.66 V at ss_hot. The eight codes at tt are 366, -366, 263, -263, 158, -158, 53, -53 for ±0.72,
-±0.514, ±0.309 and ±0.103 V, and the start-up word at 0.41 V is 210; each word equals the design
-equation applied to the quantizer decisions that the decimator registered.
+The drawn core measures 23025 µm² (signoff's int1_core.area_um2, its bounding box of 116 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. Its extracted netlist holds 1646 fF of wiring capacitance. Two planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, and the core drawn without the via that lands CMGATE on the sink gates fails lvs.
+
+PLACEHOLDER_RUN
+
+![Integrator-1 core](doc/int1_core_layout.png)
+
+The core is drawn with the OTA in the middle, the capacitor array above it and CMFB1 below it, on one vertical axis. The input pair is a cross-coupled quad of 8-finger units in its own n-well on TAIL with guard rings, the folding sinks, top sources and PMOS cascodes are interdigitated about the axis, and the 24 Cs1/Cf1 units sit in a common-centroid array inside a ring of dummies. Top-plate and bottom-plate wiring of the array never run side by side, because a coupling between V1 and the virtual ground or the Cs1 top plate adds to Cf1 and lowers the stage-1 gain.
 
 ## Commands
 
