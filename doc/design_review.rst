@@ -3,12 +3,12 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, and every fault found was
 worked as a concrete failing case. The plan was then changed. The table gives each case, its severity,
-the change and the test or run that shows it closed. A run named for every corner closes the case at
-tt now and at the other corners once they converge; rows not yet met are on the pending list. In one
-fresh-clone CI run on the schematic, convert met function_typical, dc_codes, startup, v1_hold and
-convert_words at tt, ss_cold, ss_hot and ff_hot, int1_step and ota1_ac met their rows at every corner,
-and clkgen_check and logic_cosim met theirs at every corner. No mismatch run of convert and no model
-run has been made, so the cases that name them are open on the pending list.
+the change and the test or run that shows it closed. Since the integrator-1 core was drawn, the benches
+that contain it (ota1_ac, ota1_offset, int1_step and convert) simulate its extracted netlist, and in
+those runs convert met function_typical, dc_codes, startup, v1_hold and convert_words at tt, ss_cold,
+ss_hot and ff_hot, and int1_step and ota1_ac met their rows at every corner. The fixed-seed mismatch
+run of convert (``make mismatch``) is recorded in doc/mismatch.rst. No model run has been made, so the
+cases that name the model are open on the pending list.
 
 Serious
 -------
@@ -86,7 +86,8 @@ Minor
    * - B2, L4
      - OTA1 offset adds one for one, and a 20/1 pair gives about 7 mV at three sigma.
      - A budget line, and an input pair sized for 1 mV sigma.
-     - ota1_offset row; a recorded mismatch run of convert (not run yet, on the pending list).
+     - ota1_offset row; ``make mismatch``, ten fixed seeds of convert at tt on the extracted core,
+       recorded in doc/mismatch.rst.
    * - B3
      - A 25 fF unit has 0.83 % sigma, so the ratio line of the budget was too small.
      - 2 mV in the budget; the model takes three-sigma ratio errors with the worst signs.
