@@ -30,9 +30,9 @@ Every figure names the bench and corner that made it and whether it comes from t
 | v1_hold | ≤ 10 mV | 1.051 (tt), 0.897 (ss_cold), 0.874 (ss_hot), 1.914 (ff_hot) mV | convert, every corner, extracted core |
 | convert_words | 0 | 0 at every corner | convert, every corner, extracted core |
 | ota1_gain | ≥ 60 dB | 63.86 (ff_hot) to 69.42 dB | ota1_ac, every corner, extracted core |
-| ota1_pm | ≥ 60° | 69.83° (tt) to 72.20° | ota1_ac, every corner, extracted core |
+| ota1_pm | ≥ 60° | 71.77° (ff_hot) to 72.20° | ota1_ac, every corner, extracted core |
 | ota1_cm_pm | ≥ 45° | 90.93° (ff_hot) to 93.84° | ota1_ac, every corner, extracted core |
-| int1_settling | ≤ 20 ns | 13.44 (tt) to 15.60 ns (ss_cold) | int1_step, every corner, extracted core |
+| int1_settling | ≤ 20 ns | 13.44 (tt) to 15.65 ns (ss_cold) | int1_step, every corner, extracted core |
 | ota1_pm (int1_core) | ≥ 60° | 71.51° (ff_hot) to 72.14° | int1_core_ac, tt, ss_cold, ff_hot, extracted core alone with bench bias |
 | ota2_pm | ≥ 60° | 74.93° (ff_hot) to 77.36° | ota2_ac, every corner, schematic |
 | ota2_cm_pm | ≥ 45° | 78.99° (ff_hot) to 81.15° | ota2_ac, every corner, schematic |
@@ -52,7 +52,7 @@ Every figure names the bench and corner that made it and whether it comes from t
 
 The drawn core measures 23025 µm² (signoff's int1_core.area_um2, its bounding box of 116 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. Its extracted netlist holds 1646 fF of wiring capacitance. Two planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, and the core drawn without the via that lands CMGATE on the sink gates fails lvs.
 
-The figures come from one `bash .ci/run` in a fresh clone, which ends SIGNOFF PASS for signoff/int1_core.toml and SIGNOFF OPEN for signoff/antova.toml with every failing item on the pending list. The convert, ota1_ac and int1_step figures were first read from `signoff sim signoff/antova.toml BENCH --corner C`, and the whole run gave the same. ota1_ac prints the tail current source's drain-source voltage: 0.51 V at ss_cold and 0.66 V at ss_hot. The eight codes at tt are 366, -366, 261, -262, 158, -158, 53, -52 for ±0.72, ±0.514, ±0.309 and ±0.103 V, and the start-up word at 0.41 V is 210; each word equals the design equation applied to the quantizer decisions that the decimator registered. The fixed-seed mismatch run of convert (doc/mismatch.rst) stays within 1.542 LSB over ten seeds, and every block's shortest bench holds its rows at the crossing corners (doc/crossings.rst).
+The figures come from one `bash .ci/run` in a fresh clone, which ends SIGNOFF PASS for signoff/int1_core.toml and SIGNOFF OPEN for signoff/antova.toml with every failing item on the pending list. The run took 16 minutes on 8 cores. Its report labels every row of signoff/antova.toml "met on the schematic", while its netlist folder holds int1_core as extracted by Magic and lists only the other blocks as simulated from their netlists; the rows that contain the core were judged on its extraction. ota1_ac prints the tail current source's drain-source voltage: 0.51 V at ss_cold and 0.66 V at ss_hot. The eight codes at tt are 366, -366, 261, -262, 158, -158, 53, -52 for ±0.72, ±0.514, ±0.309 and ±0.103 V, and the start-up word at 0.41 V is 210; each word equals the design equation applied to the quantizer decisions that the decimator registered. The fixed-seed mismatch run of convert (doc/mismatch.rst) stays within 1.542 LSB over ten seeds, and every block's shortest bench holds its rows at the crossing corners (doc/crossings.rst).
 
 ![Integrator-1 core](doc/int1_core_layout.png)
 
