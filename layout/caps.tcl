@@ -92,6 +92,7 @@ proc caps::line_y {line} {
 proc caps::via {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
+
 proc caps::draw {} {
     variable width
     variable rows

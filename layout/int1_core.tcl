@@ -114,6 +114,7 @@ cellname filepath int1_core $out
 # OTA's own output trunks up to the array's pins
 foreach side {N P} {
     lassign [centre $caps V1$side] x top
+    set output($side) $x
     vwire metal4 $x -22.6 $top 1.3
     lassign [centre $cmfb OUT$side] cx cy
     via3 $cx $cy
@@ -124,9 +125,10 @@ foreach side {N P} {
 # virtual grounds, brought down beside the pair gates
 foreach side {N P} {
     lassign [centre $caps VG$side] x top
+    set ground($side) $x
     vwire metal4 $x 97.9 $top 1.0
-    set gate [expr {$side eq "N" ? "INP" : "INN"}]
-    lassign [centre $ota $gate] gx gy
+    lassign [centre $ota [expr {$side eq "N" ? "INP" : "INN"}]] gx gy
+    set gate($side) $gx
     via3 $gx $gy
     vwire metal4 $gx [expr {$gy - 0.6}] 99.5 1.2
 }
@@ -156,6 +158,7 @@ hwire metal3 -3.5 $cx 88.0 0.5
 via3 88.0 -3.5
 vwire metal4 88.0 -4.0 -0.5 1.0
 lassign [centre $ota CMC] kx ky
+set sink $kx
 via3 $kx $ky
 vwire metal4 $kx -2.0 [expr {$ky + 0.6}] 1.2
 
@@ -198,14 +201,17 @@ expose_pin VINP $caps VINP
 expose_pin VINN $caps VINN
 expose_pin TOPP $caps TOPP
 expose_pin TOPN $caps TOPN
-expose VGP metal4 70.5 98.0 71.5 99.0
-expose VGN metal4 60.5 98.0 61.5 99.0
-expose GATEP metal4 67.9 97.0 69.1 98.0
-expose GATEN metal4 62.9 97.0 64.1 98.0
-expose V1P metal4 73.1 97.0 74.4 98.0
-expose V1N metal4 57.6 97.0 58.9 98.0
+foreach side {P N} {
+    expose VG$side metal4 [expr {$ground($side) - 0.5}] 98.0 [expr {$ground($side) + 0.5}] 99.0
+}
+foreach side {P N} {
+    expose GATE$side metal4 [expr {$gate($side) - 0.6}] 97.0 [expr {$gate($side) + 0.6}] 98.0
+}
+foreach side {P N} {
+    expose V1$side metal4 [expr {$output($side) - 0.65}] 97.0 [expr {$output($side) + 0.65}] 98.0
+}
 expose CMC metal4 87.5 -1.5 88.5 -0.5
-expose CMGATE metal4 89.4 -1.5 90.6 -0.5
+expose CMGATE metal4 [expr {$sink - 0.6}] -1.5 [expr {$sink + 0.6}] -0.5
 expose_pin VBN $ota VBN
 expose_pin VCM $cmfb VCM
 expose_pin IB $ota IB
