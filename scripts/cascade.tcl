@@ -13,14 +13,17 @@ proc cascade::quantize {v} {
     return 0
 }
 
-# ideal decisions for a constant input u (units of vref); residue_sign -1 gives a miswired stage 2
-proc cascade::modulate {u {residue_sign 1}} {
+# ideal decisions for the stage-1 samples u[0..15] (units of vref); residue_sign -1 gives a miswired stage 2
+proc cascade::modulate_samples {samples {residue_sign 1}} {
     variable osr
+    if {[llength $samples] != $osr} {
+        error "cascade: $osr input samples are needed, [llength $samples] given"
+    }
     set v1 0.0
     set d1 [list]
     for {set n 1} {$n <= $osr} {incr n} {
         set last [expr {$n == 1 ? 0 : [lindex $d1 end]}]
-        set v1 [expr {$v1 + $u - $last}]
+        set v1 [expr {$v1 + [lindex $samples $n-1] - $last}]
         lappend d1 [quantize $v1]
         lappend states $v1
     }
@@ -34,6 +37,11 @@ proc cascade::modulate {u {residue_sign 1}} {
         lappend d2 [quantize $v2]
     }
     return [list $d1 $d2]
+}
+
+proc cascade::modulate {u {residue_sign 1}} {
+    variable osr
+    modulate_samples [lrepeat $osr $u] $residue_sign
 }
 
 # decimated word from d1[1..16] and d2[1..17]
@@ -66,4 +74,24 @@ proc cascade::volts {code} {
 proc cascade::error_lsb9 {vin code} {
     variable lsb9
     return [expr {([volts $code] - $vin) / $lsb9}]
+}
+
+# words of a coherent sine through the design equation, each stage-1 sample taken at the
+# falling clock edge of its cycle (u[k] in cycle k+1 of a 17-cycle frame)
+proc cascade::sine_words {dbfs bin frames {weight1 3} {weight2 2} {residue_sign 1}} {
+    variable osr
+    set pi [expr {acos(-1)}]
+    set amplitude [expr {pow(10.0, $dbfs / 20.0)}]
+    set cycles [expr {($osr + 1) * $frames}]
+    set words [list]
+    for {set f 0} {$f < $frames} {incr f} {
+        set samples [list]
+        for {set k 0} {$k < $osr} {incr k} {
+            set t [expr {($osr + 1) * $f + $k + 1.5}]
+            lappend samples [expr {$amplitude * sin(2 * $pi * $bin * $t / $cycles)}]
+        }
+        lassign [modulate_samples $samples $residue_sign] d1 d2
+        lappend words [word $d1 $d2 $weight1 $weight2]
+    }
+    return $words
 }

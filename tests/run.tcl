@@ -3,6 +3,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts staircase.tcl]
+source [file join $root scripts sndr.tcl]
+source [file join $root scripts ideal.tcl]
 set cases [file join $root tests cases]
 
 set passed 0
@@ -104,6 +106,65 @@ check "missing code file" {
 check "code out of range" {
     staircase::read_codes [codes_file {0.1 409}]
 } "error: *outside*"
+
+# SNDR of a coherent sine: a tone 40 dB below the sine, and a rounded sine whose
+# error of 1/12 code squared gives 10 log10(6 A^2)
+set pi [expr {acos(-1)}]
+check "sine with a tone 40 dB down" {
+    set samples [list]
+    for {set i 0} {$i < 4096} {incr i} {
+        lappend samples [expr {400 * sin(2 * $pi * 13 * $i / 4096) + 4 * sin(2 * $pi * 39 * $i / 4096)}]
+    }
+    near [dict get [sndr::analyse $samples 13] sndr_db] 40.0 0.01
+} ok
+check "rounded sine of amplitude 400" {
+    set samples [list]
+    for {set i 0} {$i < 4096} {incr i} {
+        lappend samples [expr {round(400 * sin(2 * $pi * 1021 * $i / 4096 + 0.3))}]
+    }
+    near [dict get [sndr::analyse $samples 1021] sndr_db] [expr {10 * log10(6 * 400 * 400)}] 0.1
+} ok
+check "design equation at -1 dBFS, bin 1021" {
+    near [dict get [sndr::analyse [cascade::sine_words -1 1021 4096] 1021] sndr_db] 52.3 0.2
+} ok
+
+# planted slips must fall below the 48 dB of the model's row
+check "swapped stage weights fail" {
+    set sndr [dict get [sndr::analyse [cascade::sine_words -1 13 4096 2 3] 13] sndr_db]
+    expr {$sndr < 48 ? "fails" : "passes at $sndr"}
+} fails
+check "flipped residue sign fails" {
+    set sndr [dict get [sndr::analyse [cascade::sine_words -1 13 4096 3 2 -1] 13] sndr_db]
+    expr {$sndr < 48 ? "fails" : "passes at $sndr"}
+} fails
+
+# broken records
+check "truncated words file" {
+    sndr::read_words $cases/truncated.words
+} "error: *holds 5 words, its header says 8"
+check "garbled words file" {
+    sndr::read_words $cases/garbled.words
+} "error: *line 4 is not one integer word*"
+check "even bin is not coherent" {
+    sndr::analyse [cascade::sine_words -1 13 64] 12
+} "error: *not coherent"
+check "record not a power of two" {
+    sndr::analyse [lrepeat 100 0] 13
+} "error: *not a power of two*"
+
+# ideal levels and SQNR: the grid decides whether the ties are reached
+check "ideal levels on 4001 points" {
+    format %.3f [ideal::levels {*}[ideal::sweep 4001]]
+} 408.000
+check "ideal levels on 1001 points miss the ties" {
+    format %.1f [ideal::levels {*}[ideal::sweep 1001]]
+} 411.3
+check "ideal SQNR at -1 dBFS" {
+    near [ideal::sqnr 408 -1.0] 52.97 0.01
+} ok
+check "design equation sine against the ideal SQNR" {
+    near [dict get [sndr::analyse [cascade::sine_words -1 13 4096] 13] sndr_db] 52.97 0.5
+} ok
 
 # sequencer and decimator in Icarus; the first directed frame needs d2[17]
 check "decimator words against the design equation" {
