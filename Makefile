@@ -73,3 +73,8 @@ CROSSINGS := ff_hot_low_supply,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 SHORTEST := ota1_ac ota2_ac int1_step comp_offset ota1_offset ota2_offset clkgen_check logic_cosim
 crossings: netlists logic layout
 	signoff sim benches/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# device area of each block of the analog core, for the datasheet's estimate
+.PHONY: area
+area: netlists
+	$(TCLSH) scripts/area.tcl core build/netlist/*.spice spice/*.spice

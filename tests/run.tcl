@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts staircase.tcl]
 source [file join $root scripts sndr.tcl]
 source [file join $root scripts ideal.tcl]
+source [file join $root scripts area.tcl]
 set cases [file join $root tests cases]
 
 set passed 0
@@ -165,6 +166,19 @@ check "ideal SQNR at -1 dBFS" {
 check "design equation sine against the ideal SQNR" {
     near [dict get [sndr::analyse [cascade::sine_words -1 13 4096] 13] sndr_db] 52.97 0.5
 } ok
+
+# device area: 2 + 6 + 20 um2 a pair, four pairs
+check "device area of a known netlist" {
+    area::load $cases/area.spice
+    list [area::of pair] [area::of top]
+} {28.0 112.0}
+check "area of a missing subcircuit" {
+    area::of no_such_block
+} "error: *no subcircuit no_such_block"
+check "area with an unparsed width" {
+    area::load $cases/area_garbled.spice
+    area::of odd
+} "error: *w = {w} is not a number"
 
 # sequencer and decimator in Icarus; the first directed frame needs d2[17]
 check "decimator words against the design equation" {
