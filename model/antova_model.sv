@@ -1,0 +1,236 @@
+`timescale 1ns/1ps
+
+// States are in units of the nominal 0.4 V step (a1 times the 0.8 V reference), so both
+// quantizers decide at +-1/2 and the ideal parameters give the design equation exactly.
+module antova_model (
+    input  logic clk,
+    input  logic rst1, rst2, mask1, mask2,
+    input  real  u,
+    output logic d1p, d1n, d2p, d2n,
+    output logic signed [9:0] code,
+    output logic valid
+);
+
+    localparam real step_volts = 0.4;
+
+    // block parameters
+    real ota1_gain_db, ota2_gain_db;
+    real int1_settle_ns, int1_window_ns;
+    real comp1_upper_mv, comp1_lower_mv, comp2_upper_mv, comp2_lower_mv;
+    real cs1_cf1, cs2_cf2, cd2_cf2, cr2_cf2;
+    real noise_uv;
+    integer noise_seed;
+
+    // derived coefficients
+    real leak1, gain1, leak2, gain2, residue1;
+    real trip1_upper, trip1_lower, trip2_upper, trip2_lower;
+
+    real v1, v2, v1_held;
+    integer d1, d2;
+    logic signed [5:0] sum1, sum3;
+    logic signed [8:0] sum2;
+    logic primed;
+
+    // parameter file
+    localparam int parameter_count = 14;
+    string names[parameter_count];
+    real values[parameter_count];
+    bit ideal[parameter_count], seen[parameter_count];
+
+    function automatic string strip(string text);
+        int first = 0;
+        int last = text.len() - 1;
+        while (first <= last && (text[first] == " " || text[first] == "\t")) first++;
+        while (last >= first && (text[last] == " " || text[last] == "\t" || text[last] == "\n"
+                                 || text[last] == "\r")) last--;
+        if (first > last) return "";
+        return text.substr(first, last);
+    endfunction
+
+    function automatic int index(string name);
+        for (int i = 0; i < parameter_count; i++) if (names[i] == name) return i;
+        return -1;
+    endfunction
+
+    function automatic bit numeric(string text);
+        if (text.len() == 0) return 0;
+        for (int i = 0; i < text.len(); i++)
+            if (!((text[i] >= "0" && text[i] <= "9") || text[i] == "." || text[i] == "-"
+                  || text[i] == "+" || text[i] == "e" || text[i] == "E")) return 0;
+        return 1;
+    endfunction
+
+    task automatic read_params();
+        string path, line, name, value;
+        int file, number, equals, slot;
+        real parsed;
+
+        names = '{"ota1_gain_db", "ota2_gain_db", "int1_settle_ns", "int1_window_ns",
+                  "comp1_upper_mv", "comp1_lower_mv", "comp2_upper_mv", "comp2_lower_mv",
+                  "cs1_cf1", "cs2_cf2", "cd2_cf2", "cr2_cf2", "noise_uv", "noise_seed"};
+        for (int i = 0; i < parameter_count; i++) begin
+            seen[i] = 0;
+            ideal[i] = 0;
+            values[i] = 0.0;
+        end
+
+        if (!$value$plusargs("params=%s", path)) $fatal(1, "antova_model: no +params=PATH");
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "antova_model: cannot open %s", path);
+        number = 0;
+        while ($fgets(line, file)) begin
+            number++;
+            line = strip(line);
+            if (line == "" || line[0] == "#") continue;
+            equals = -1;
+            for (int i = 0; i < line.len(); i++) if (line[i] == "=" && equals < 0) equals = i;
+            if (equals < 1 || equals == line.len() - 1)
+                $fatal(1, "antova_model: %s line %0d is not 'name = value'", path, number);
+            name = strip(line.substr(0, equals - 1));
+            value = strip(line.substr(equals + 1, line.len() - 1));
+            slot = index(name);
+            if (slot < 0) $fatal(1, "antova_model: %s line %0d names unknown parameter %s", path, number, name);
+            if (seen[slot]) $fatal(1, "antova_model: %s line %0d repeats %s", path, number, name);
+            seen[slot] = 1;
+            if (value == "ideal" && slot <= 2)
+                ideal[slot] = 1;
+            else if (numeric(value) && $sscanf(value, "%f", parsed) == 1)
+                values[slot] = parsed;
+            else
+                $fatal(1, "antova_model: %s line %0d: %s is not a value of %s", path, number, value, name);
+        end
+        $fclose(file);
+        for (int i = 0; i < parameter_count; i++) if (!seen[i]) $fatal(1, "antova_model: %s lacks %s", path, names[i]);
+    endtask
+
+    // A switched-capacitor integrator with OTA gain A keeps (1 + 1/A) of its charge and
+    // scales the new charge by the same divider, 1 + (1 + sum Cin / Cf) / A.
+    function automatic real divider(int slot, real inputs);
+        if (ideal[slot]) return 1.0;
+        return 1.0 + (1.0 + inputs) / 10.0 ** (values[slot] / 20.0);
+    endfunction
+
+    function automatic real hold(int slot);
+        if (ideal[slot]) return 1.0;
+        return 1.0 + 1.0 / 10.0 ** (values[slot] / 20.0);
+    endfunction
+
+    initial begin
+        read_params();
+        ota1_gain_db   = values[0];
+        ota2_gain_db   = values[1];
+        int1_settle_ns = values[2];
+        int1_window_ns = values[3];
+        comp1_upper_mv = values[4];
+        comp1_lower_mv = values[5];
+        comp2_upper_mv = values[6];
+        comp2_lower_mv = values[7];
+        cs1_cf1        = values[8];
+        cs2_cf2        = values[9];
+        cd2_cf2        = values[10];
+        cr2_cf2        = values[11];
+        noise_uv       = values[12];
+        noise_seed     = $rtoi(values[13]);
+
+        leak1 = hold(0) / divider(0, cs1_cf1);
+        gain1 = 1.0 / divider(0, cs1_cf1);
+        leak2 = hold(1) / divider(1, cs2_cf2 + cd2_cf2 + cr2_cf2);
+        gain2 = 1.0 / divider(1, cs2_cf2 + cd2_cf2 + cr2_cf2);
+
+        // single-pole settling, 0.1 % reached at the measured time
+        if (ideal[2] || int1_settle_ns == 0.0) residue1 = 0.0;
+        else residue1 = $exp(-int1_window_ns * $ln(1000.0) / int1_settle_ns);
+
+        trip1_upper = 0.5 + comp1_upper_mv / 1000.0 / step_volts;
+        trip1_lower = 0.5 + comp1_lower_mv / 1000.0 / step_volts;
+        trip2_upper = 0.5 + comp2_upper_mv / 1000.0 / step_volts;
+        trip2_lower = 0.5 + comp2_lower_mv / 1000.0 / step_volts;
+    end
+
+    // thermal noise estimate, input-referred, one fixed-seed gaussian draw a sample
+    function automatic real gaussian();
+        real first, second;
+        first = ($unsigned($random(noise_seed)) % 2147483647 + 1.0) / 2147483648.0;
+        second = ($unsigned($random(noise_seed)) % 2147483647 + 1.0) / 2147483648.0;
+        return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+    endfunction
+
+    function automatic integer quantize(real v, real upper, real lower);
+        if (v > upper) return 1;
+        if (v < -lower) return -1;
+        return 0;
+    endfunction
+
+    initial begin
+        v1 = 0.0;
+        v2 = 0.0;
+        d1 = 0;
+        d2 = 0;
+    end
+
+    // phi2: stage 2 takes V1 as held in phi1, then both integrate with the latched decisions
+    always @(negedge clk) begin
+        real sample, error1, settled1;
+        integer dac1, dac2;
+
+        v1_held = v1;
+        dac1 = mask1 ? 0 : d1;
+        dac2 = mask2 ? 0 : d2;
+
+        sample = u;
+        if (noise_uv != 0.0) sample = u + noise_uv * 1e-6 / 0.8 * gaussian();
+        settled1 = leak1 * v1 + gain1 * cs1_cf1 / 0.5 * sample - gain1 * cs1_cf1 / 0.5 * dac1;
+        v1 = rst1 ? 0.0 : settled1 - residue1 * (settled1 - v1);
+
+        // Cd2 against Cs2 sets how exactly the stage-1 level is removed from V1
+        error1 = v1_held - cd2_cf2 / cs2_cf2 * 2.0 * dac1;
+        v2 = rst2 ? 0.0 : leak2 * v2 + gain2 * cs2_cf2 * error1 - gain2 * cr2_cf2 * 2.0 * dac2;
+    end
+
+    // comparators latch at the end of phi2
+    always @(posedge clk) begin
+        d1 = quantize(v1, trip1_upper, trip1_lower);
+        d2 = quantize(v2, trip2_upper, trip2_lower);
+        d1p <= d1 > 0;
+        d1n <= d1 < 0;
+        d2p <= d2 > 0;
+        d2n <= d2 < 0;
+    end
+
+    // decimator: d1[n], d2[n] arrive in cycle n+1, and d2[17] in cycle 1 closes the word
+    always @(negedge clk) begin
+        logic signed [1:0] decision1, decision2;
+        decision1 = $signed({1'b0, d1p}) - $signed({1'b0, d1n});
+        decision2 = $signed({1'b0, d2p}) - $signed({1'b0, d2n});
+        valid <= 1'b0;
+        if (rst2) begin
+            if (primed) begin
+                code  <= 10'(3 * sum2) + 10'(2 * (sum3 + decision2));
+                valid <= 1'b1;
+            end
+        end else if (mask2) begin
+            sum1   <= 6'(decision1);
+            sum2   <= 9'(decision1);
+            sum3   <= '0;
+            primed <= 1'b1;
+        end else begin
+            sum1 <= sum1 + decision1;
+            sum2 <= sum2 + sum1 + decision1;
+            sum3 <= sum3 + decision2;
+        end
+    end
+
+    initial begin
+        primed = 1'b0;
+        valid = 1'b0;
+        code = '0;
+        sum1 = '0;
+        sum2 = '0;
+        sum3 = '0;
+        d1p = 0;
+        d1n = 0;
+        d2p = 0;
+        d2n = 0;
+    end
+
+endmodule

@@ -1,0 +1,70 @@
+# compile and run the real-number model in its harness, and its parameter files
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable names {
+        ota1_gain_db ota2_gain_db int1_settle_ns int1_window_ns
+        comp1_upper_mv comp1_lower_mv comp2_upper_mv comp2_lower_mv
+        cs1_cf1 cs2_cf2 cd2_cf2 cr2_cf2 noise_uv noise_seed
+    }
+}
+
+proc model::compile {dir} {
+    variable root
+    set vvp [file join [file normalize $dir] tb_model.vvp]
+    exec iverilog -g2012 -Wall -o $vvp \
+        [file join $root model tb_model.sv] [file join $root model antova_model.sv] \
+        [file join $root rtl sequencer.sv] [file join $root rtl decimator.sv]
+    return $vvp
+}
+
+# stimulus is either {dc PATH} or {sine DBFS BIN FRAMES}
+proc model::run {vvp params words stimulus} {
+    switch [lindex $stimulus 0] {
+        dc { set plusargs [list +dc=[lindex $stimulus 1]] }
+        sine {
+            lassign $stimulus - dbfs bin frames
+            set plusargs [list +sine_dbfs=$dbfs +sine_bin=$bin +frames=$frames]
+        }
+        default { error "model: unknown stimulus $stimulus" }
+    }
+    file delete $words
+    # vvp reports $fatal on stdout with exit status 1
+    if {[catch {exec vvp -n $vvp +params=$params +words=$words {*}$plusargs} output]} {
+        error "model: the model run failed: $output"
+    }
+    if {![file exists $words]} {
+        error "model: the model run wrote no words: $output"
+    }
+    return $words
+}
+
+proc model::read_params {path} {
+    set channel [open $path]
+    set params [dict create]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+            close $channel
+            error "model: $path holds an unparsed line: $line"
+        }
+        dict set params $name $value
+    }
+    close $channel
+    return $params
+}
+
+proc model::write_params {path params} {
+    variable names
+    set channel [open $path w]
+    foreach name $names {
+        if {![dict exists $params $name]} {
+            close $channel
+            error "model: parameter $name has no value"
+        }
+        puts $channel "$name = [dict get $params $name]"
+    }
+    close $channel
+    return $path
+}
