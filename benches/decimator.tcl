@@ -54,6 +54,7 @@ proc summary {text log name} {
 set image [compile decimator_reset_tb [concat $logic [list [file join $root benches decimator_reset_tb.sv]]]]
 set text [run $image reset.log]
 set unknown [summary $text reset.log unknown_outputs]
+set report [list [format "reset_edges_checked = %d" [summary $text reset.log edges_checked]]]
 
 # words against the model, with ideal blocks and with each other parameter set it offers
 set model [file join $root model antova_model.sv]
@@ -70,7 +71,6 @@ foreach params [lsort [glob -nocomplain -directory [file join $root model] *.par
 
 # the ideal set alone also holds held inputs to the design equation's one-step bound
 set failures 0
-set report [list]
 foreach params $sets {
     set name [file rootname [file tail $params]]
     set log words_$name.log
