@@ -163,6 +163,15 @@ Third review
        drawing script.
      - The circuit fault on the clock generator (reset_outside_phi1) and the layout fault on the core
        (lvs of int1_core).
+   * - T4
+     - ideal_levels must equal 408 exactly, and a swept error band reaches its full two steps only at
+       the threshold ties u = k/8, where a stage state lands exactly on 1/2. A 1001-point sweep never
+       reaches a tie and gives 411.3 levels.
+     - The ideal script and the ideal bench sweep 4001 points, u = (i - 2000) / 2000, which contain
+       every tie, and the quantizer decides +1 only for v > 1/2. The model reads each input exactly as
+       written, so its ideal arithmetic reaches the ties too.
+     - ideal_levels and ideal_sqnr (ideal bench), and the tests of the ideal script on 4001 and 1001
+       points.
    * - T5
      - CI runs every configuration in signoff/, so one that adds the crossing corners would put their
        failing rows into CI.
