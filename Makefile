@@ -78,3 +78,8 @@ crossings: netlists logic layout
 .PHONY: area
 area: netlists
 	$(TCLSH) scripts/area.tcl core build/netlist/*.spice spice/*.spice
+
+# sequencer and decimator through the stock OpenROAD flow, by hand into build/flow
+.PHONY: flow
+flow:
+	$(TCLSH) flow/run.tcl

@@ -13,7 +13,8 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # tools of the machine image, which no package provides
-for tool in signoff ngspice xschem iverilog vvp magic netgen klayout; do
+for tool in signoff ngspice xschem iverilog vvp magic netgen klayout openroad yosys; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT has no sky130A" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "setup: FLOW_HOME holds no OpenROAD flow" >&2; exit 1; }
