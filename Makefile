@@ -83,3 +83,11 @@ area: netlists
 .PHONY: flow
 flow:
 	$(TCLSH) flow/run.tcl
+
+# datasheet plots from the model bench and convert at tt; needs gnuplot (gnuplot-nox), not in CI
+.PHONY: plots
+PLOTRUNS := build/plots/runs/spec
+plots: netlists logic layout
+	signoff sim signoff/antova.toml model convert --corner tt -j 2 --out build/plots/runs
+	$(TCLSH) scripts/plots.tcl $(PLOTRUNS)/model/tt/blocks.params $(PLOTRUNS)/model/tt/worst.params \
+	    $(PLOTRUNS)/convert/tt/codes.txt doc
