@@ -1,0 +1,425 @@
+# block simulations at a run's corner, for the real-number model's parameters
+
+namespace eval blocks {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable dir ""
+    variable header ""
+    variable netlist ""
+    variable vdd ""
+    variable temp 27.0
+
+    # phi2 from its rising edge to the opening of the virtual-ground switch, as in int1_step
+    variable int1_window_ns 21.8
+
+    variable boltzmann 1.380649e-23
+
+    # relative sigma of each capacitor ratio from the kit's mismatch model
+    variable sigma [dict create]
+}
+
+proc blocks::setup {} {
+    variable dir
+    variable header
+    variable netlist
+    variable vdd
+    variable temp
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "$name is not set; run through signoff"
+        }
+    }
+    set dir $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set vdd $env(SIGNOFF_VDD)
+    if {[info exists env(SIGNOFF_TEMP)]} { set temp $env(SIGNOFF_TEMP) }
+}
+
+proc blocks::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a project file with $ROOT filled in
+proc blocks::inline {path} {
+    variable root
+    return [string map [list {$ROOT} $root] [read_text [file join $root $path]]]
+}
+
+# lines of a deck after its title, up to its control block
+proc blocks::circuit {path} {
+    set lines [lrange [split [inline $path] \n] 1 end]
+    set end [lsearch -regexp $lines {^\.(control|end)\s*$}]
+    if {$end >= 0} { set lines [lrange $lines 0 $end-1] }
+    return [join $lines \n]
+}
+
+# Each deck gets the corner's header and cells, and its log decides: any error line or
+# missing measure stops the bench.
+proc blocks::simulate {name title body} {
+    variable dir
+    variable header
+    variable netlist
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set channel [open $deck w]
+    puts $channel "* $title"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+    file delete $log
+    # ngspice returns non-zero on some warnings, so the log decides
+    catch {exec ngspice -b $deck -o $log}
+    if {![file exists $log]} {
+        error "$name: ngspice wrote no log"
+    }
+    set text [read_text $log]
+    foreach line [split $text \n] {
+        if {[regexp {Error|error:|aborted|Timestep too small|singular} $line]} {
+            error "$name: ngspice failed: $line"
+        }
+    }
+    return $text
+}
+
+proc blocks::measure {text deck name} {
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "$deck: measure $name is missing or failed"
+    }
+    return $value
+}
+
+# differential DC gain in the integrating-phase network with both loops closed
+proc blocks::gain_control {} {
+    return {
+.control
+set num_threads=1
+op
+let shift = 0.8 - v(vbn)
+alter vshift dc = shift
+op
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 180
+ac dec 10 10 1k
+let gain = (v(outp) - v(outn)) / (v(ap) - v(an))
+let dc_gain_db = db(gain[0])
+print dc_gain_db
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @vpn[acphase] = 0
+NOISE
+quit
+.endc}
+}
+
+proc blocks::ota1 {} {
+    variable root
+    set loop [circuit benches/ota1_loop.inc]
+    set include ".include [file join $root benches ota1_loop.inc]"
+    set body [string map [list $include $loop] [circuit benches/ota1_ac.sp]]
+    if {[string first $loop $body] < 0} { error "ota1: benches/ota1_ac.sp no longer includes its loop" }
+    # .noise needs the default sparse solver, which the header keeps
+    set noise "noise v(outp,outn) vpp dec 10 10k 10g\nlet output_noise_uv = onoise_total * 1e6\nprint output_noise_uv"
+    set text [simulate ota1 "integrator-1 core, gain and phase-2 noise" \
+        "$body\n[string map [list NOISE $noise] [gain_control]]"]
+    return [list [measure $text ota1 dc_gain_db] [measure $text ota1 output_noise_uv]]
+}
+
+proc blocks::ota2 {} {
+    set text [simulate ota2 "ota2 with cmfb2, gain" \
+        "[circuit benches/ota2_ac.sp]\n[string map [list NOISE {}] [gain_control]]"]
+    return [measure $text ota2 dc_gain_db]
+}
+
+proc blocks::int1_settling {} {
+    set text [simulate int1_step "integrator-1 settling" [circuit benches/int1_step.sp]\n[control_of benches/int1_step.sp]]
+    return [measure $text int1_step settle_ns]
+}
+
+# the control block of a deck, with quit added
+proc blocks::control_of {path} {
+    set lines [split [inline $path] \n]
+    set start [lsearch -regexp $lines {^\.control\s*$}]
+    set end [lsearch -regexp $lines {^\.endc\s*$}]
+    if {$start < 0 || $end < $start} { error "$path has no control block" }
+    return [join [concat [lrange $lines $start $end-1] [list quit .endc]] \n]
+}
+
+# Trip points of both quantizers on one ladder, as in the core, found by a coarse ramp and
+# a fine ramp as in comp_offset. The lower comparators are reached by reversing the ramp.
+# Each trip error is the trip's distance beyond the nominal 0.2 V, ladder scaling included.
+proc blocks::comparators {side} {
+    if {$side eq "upper"} {
+        set polarity 1
+        set output p
+    } else {
+        set polarity -1
+        set output n
+    }
+    set body [string map [list POLARITY $polarity OUTPUT $output] {
+.include $ROOT/spice/quant.spice
+
+.param vcm = 0.8
+.param period = 50n
+.param tfirst = 10n
+.param thnom = {0.2 * vdd / 1.8}
+.param warm = 3
+.param xlo1 = {thnom - 0.124}
+.param xlo2 = {thnom - 0.124}
+.param xstep = 4m
+.param steps = 62
+.param tstart = {tfirst + warm*period}
+.param tstop = {tstart + steps*period}
+
+vsup vdd 0 {vdd}
+
+* ramps, each decision seeing one step more than the last
+vramp1p src1p 0 pwl(0 {vcm + POLARITY*xlo1/2} {tstart} {vcm + POLARITY*xlo1/2} {tstop} {vcm + POLARITY*(xlo1 + steps*xstep)/2})
+vramp1n src1n 0 pwl(0 {vcm - POLARITY*xlo1/2} {tstart} {vcm - POLARITY*xlo1/2} {tstop} {vcm - POLARITY*(xlo1 + steps*xstep)/2})
+vramp2p src2p 0 pwl(0 {vcm + POLARITY*xlo2/2} {tstart} {vcm + POLARITY*xlo2/2} {tstop} {vcm + POLARITY*(xlo2 + steps*xstep)/2})
+vramp2n src2n 0 pwl(0 {vcm - POLARITY*xlo2/2} {tstart} {vcm - POLARITY*xlo2/2} {tstop} {vcm - POLARITY*(xlo2 + steps*xstep)/2})
+rsrc1p src1p v1p 1k
+rsrc1n src1n v1n 1k
+rsrc2p src2p v2p 1k
+rsrc2n src2n v2n 1k
+
+* stage 1 drives Cs2 and its wire, stage 2 drives Cf2 and its wire
+cload1p v1p 0 250f
+cload1n v1n 0 250f
+cload2p v2p 0 110f
+cload2n v2n 0 110f
+
+vclock clksrc 0 pulse(0 {vdd} {tfirst - 0.25n} 0.5n 0.5n {period/2 - 0.5n} {period})
+rclock clksrc ckc 100
+
+xladder thh thl vdd 0 ladder
+xquant1 v1p v1n thh thl ckc d1p d1n vdd 0 quant
+xquant2 v2p v2n thh thl ckc d2p d2n vdd 0 quant
+cd1p d1p 0 30f
+cd1n d1n 0 30f
+cd2p d2p 0 30f
+cd2n d2n 0 30f
+
+.control
+set num_threads=1
+save v(d1OUTPUT) v(d2OUTPUT) v(thh) v(thl) v(vdd)
+
+* coarse pass, 4 mV a cycle
+tran 0.2n 3.3u
+meas tran supply find v(vdd) at=1n
+let thnom = 0.2 * supply / 1.8
+let high1 = v(d1OUTPUT) / supply
+let high2 = v(d2OUTPUT) / supply
+meas tran first1 avg high1 from=170n to=420n
+meas tran last1 avg high1 from=3020n to=3270n
+meas tran count1 integ high1 from=170n to=3270n
+meas tran first2 avg high2 from=170n to=420n
+meas tran last2 avg high2 from=3020n to=3270n
+meas tran count2 integ high2 from=170n to=3270n
+let coarse1 = 62 - floor(count1 / 50n + 0.5)
+let coarse2 = 62 - floor(count2 / 50n + 0.5)
+let fine1 = thnom - 0.124 + (coarse1 - 1) * 4m - 5.5m
+let fine2 = thnom - 0.124 + (coarse2 - 1) * 4m - 5.5m
+set supply = "$&supply"
+set fine1 = "$&fine1"
+set fine2 = "$&fine2"
+set first1 = "$&first1"
+set last1 = "$&last1"
+set first2 = "$&first2"
+set last2 = "$&last2"
+
+* fine pass, 0.1 mV a cycle after eight cycles for the ladder taps to settle
+alterparam warm = 8
+alterparam xlo1 = $fine1
+alterparam xlo2 = $fine2
+alterparam xstep = 0.1m
+alterparam steps = 110
+reset
+tran 0.2n 5.93u
+let high1 = v(d1OUTPUT) / $supply
+let high2 = v(d2OUTPUT) / $supply
+meas tran fine_high1 integ high1 from=420n to=5920n
+meas tran fine_high2 integ high2 from=420n to=5920n
+let count1 = 110 - floor(fine_high1 / 50n + 0.5)
+let count2 = 110 - floor(fine_high2 / 50n + 0.5)
+let trip1 = $fine1 + (count1 - 0.5) * 0.1m
+let trip2 = $fine2 + (count2 - 0.5) * 0.1m
+
+* a trip outside either ramp gives no value
+if $first1 < 0.5 & $last1 > 0.5 & count1 > 0 & count1 < 110
+  let trip1_error_mv = (trip1 - 0.2) * 1000
+  print trip1_error_mv
+end
+if $first2 < 0.5 & $last2 > 0.5 & count2 > 0 & count2 < 110
+  let trip2_error_mv = (trip2 - 0.2) * 1000
+  print trip2_error_mv
+end
+quit
+.endc}]
+    set text [simulate comp_$side "quantizer trip points, $side comparators" [string map [list {$ROOT} $blocks::root] $body]]
+    return [list [measure $text comp_$side trip1_error_mv] [measure $text comp_$side trip2_error_mv]]
+}
+
+# the corner's MIM capacitance per um2 and its edge growth, from the header's parameter file
+proc blocks::mim_parameters {} {
+    variable header
+    set text [read_text $header]
+    set factor 1.0
+    regexp -line {^\.param\s+corner_factor\s*=\s*(\S+)} $text -> factor
+    if {![regexp -line {^\.include\s+(\S*parameters_cap_\w+\.spice)} $text -> path]} {
+        error "capacitors: the header names no capacitor parameter file"
+    }
+    set values [read_text $path]
+    set result [dict create]
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*\\{(\[^\}\]*)\\}" $values -> formula]} {
+            error "capacitors: $path has no $name"
+        }
+        dict set result $name [expr [string map [list corner_factor $factor] $formula]]
+    }
+    if {![regexp -line {^\.include\s+(\S*models_global\.spice)} $text -> path]
+        || ![regexp -line {sw_mm_cmim\s*=\s*([0-9.eE+-]+)} [read_text $path] -> mismatch]} {
+        error "capacitors: the header names no MIM mismatch coefficient"
+    }
+    set scale 1.0
+    regexp -line {^\.param\s+mismatch_factor\s*=\s*(\S+)} $text -> scale
+    dict set result sw_mm_cmim [expr {$mismatch * $scale}]
+    return $result
+}
+
+# capacitance between each pair of nets of one subcircuit, MIM devices and plain capacitors,
+# with the variance of the MIM mismatch in the kit's model
+proc blocks::capacitances {text cell} {
+    set mim [mim_parameters]
+    set area [dict get $mim sw_cap_mim_ca]
+    set grow [expr {[dict get $mim sw_cap_mim_dw] * 1e6}]
+    set mismatch [dict get $mim sw_mm_cmim]
+    set lines [split [string map [list "\n+" " "] $text] \n]
+    set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+$cell\\s"]
+    if {$start < 0} { error "capacitors: no subcircuit $cell" }
+    set pairs [dict create]
+    foreach line [lrange $lines $start+1 end] {
+        if {[regexp -nocase {^\.ends} $line]} break
+        set line [lindex [split $line {$}] 0]
+        if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> a b parameters]} {
+            set w ""
+            set l ""
+            set mult 1
+            regexp -nocase {\mw\s*=\s*([0-9.eE+-]+)} $parameters -> w
+            regexp -nocase {\ml\s*=\s*([0-9.eE+-]+)} $parameters -> l
+            regexp -nocase {\mmult\s*=\s*([0-9.eE+-]+)} $parameters -> mult
+            if {$w eq "" || $l eq ""} { error "capacitors: no size in $line" }
+            set size [expr {($w + $grow) * ($l + $grow)}]
+            set value [expr {$area * $size * $mult}]
+            set variance [expr {pow($value * $mismatch / sqrt($size * $mult), 2)}]
+        } elseif {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $line -> a b value]} {
+            set variance 0.0
+        } else {
+            continue
+        }
+        set key [lsort [list [string tolower $a] [string tolower $b]]]
+        if {![dict exists $pairs $key]} { dict set pairs $key {0.0 0.0} }
+        lassign [dict get $pairs $key] total spread
+        dict set pairs $key [list [expr {$total + $value}] [expr {$spread + $variance}]]
+    }
+    return $pairs
+}
+
+# capacitance from any net of one group to any net of another, and its variance
+proc blocks::between {pairs from to} {
+    set total 0.0
+    set spread 0.0
+    foreach a $from {
+        foreach b $to {
+            set key [lsort [list $a $b]]
+            if {[dict exists $pairs $key]} {
+                lassign [dict get $pairs $key] value variance
+                set total [expr {$total + $value}]
+                set spread [expr {$spread + $variance}]
+            }
+        }
+    }
+    return [list $total $spread]
+}
+
+# Relative sigma of a ratio of two capacitors of one side. The differential ratio is the
+# mean of the two sides' ratios, which halves the variance.
+proc blocks::ratio_sigma {numerator denominator} {
+    lassign $numerator top top_variance
+    lassign $denominator bottom bottom_variance
+    return [expr {sqrt(($top_variance / ($top * $top) + $bottom_variance / ($bottom * $bottom)) / 2)}]
+}
+
+# Every capacitance from a side's virtual-ground nets (top plates, Cf plate, pair gate) to the
+# bottom plates counts as Cs1 and to the outputs as Cf1. Couplings to the other side subtract,
+# because the signal there is opposite.
+proc blocks::int1_ratio {} {
+    variable netlist
+    variable sigma
+    set pairs [capacitances [read_text $netlist] int1_core]
+    set plus {topp vgp gatep}
+    set minus {topn vgn gaten}
+    set cs [expr {([lindex [between $pairs $plus vinp] 0] - [lindex [between $pairs $plus vinn] 0]
+                   + [lindex [between $pairs $minus vinn] 0] - [lindex [between $pairs $minus vinp] 0]) / 2}]
+    set cf [expr {([lindex [between $pairs $plus v1p] 0] - [lindex [between $pairs $plus v1n] 0]
+                   + [lindex [between $pairs $minus v1n] 0] - [lindex [between $pairs $minus v1p] 0]) / 2}]
+    if {$cs <= 0 || $cf <= 0} { error "capacitors: no Cs1 or Cf1 in int1_core" }
+    dict set sigma cs1_cf1 [ratio_sigma [between $pairs $plus vinp] [between $pairs $plus v1p]]
+    return [list [expr {$cs / $cf}] $cs $cf]
+}
+
+proc blocks::int2_ratios {} {
+    variable sigma
+    set pairs [capacitances [inline spice/int2.spice] int2]
+    set cf [expr {([lindex [between $pairs vgp v2p] 0] + [lindex [between $pairs vgn v2n] 0]) / 2}]
+    if {$cf <= 0} { error "capacitors: no Cf2 in int2" }
+    set ratios [list]
+    foreach plate {sam cd cr} name {cs2_cf2 cd2_cf2 cr2_cf2} {
+        set c [expr {([lindex [between $pairs topp ${plate}p] 0] + [lindex [between $pairs topn ${plate}n] 0]) / 2}]
+        if {$c <= 0} { error "capacitors: no capacitor on ${plate}p in int2" }
+        dict set sigma $name [ratio_sigma [between $pairs topp ${plate}p] [between $pairs vgp v2p]]
+        lappend ratios [expr {$c / $cf}]
+    }
+    return $ratios
+}
+
+# every parameter of the model at this corner, without mismatch
+proc blocks::parameters {} {
+    variable int1_window_ns
+    variable boltzmann
+    variable temp
+    lassign [ota1] ota1_gain ota1_noise_uv
+    set ota2_gain [ota2]
+    set settle [int1_settling]
+    lassign [comparators upper] comp1_upper comp2_upper
+    lassign [comparators lower] comp1_lower comp2_lower
+    lassign [int1_ratio] cs1_cf1 cs1
+    lassign [int2_ratios] cs2_cf2 cd2_cf2 cr2_cf2
+
+    # Input-referred noise of one sample, an estimate: kT/C of Cs1 on both sides in phi1, and
+    # the phase-2 output noise of the integrator network from .noise referred back through a1.
+    set ktc [expr {2 * $boltzmann * ($temp + 273.15) / $cs1}]
+    set noise [expr {sqrt($ktc + pow($ota1_noise_uv * 1e-6 / $cs1_cf1, 2)) * 1e6}]
+
+    return [dict create \
+        ota1_gain_db [format %.3f $ota1_gain] \
+        ota2_gain_db [format %.3f $ota2_gain] \
+        int1_settle_ns [format %.3f $settle] \
+        int1_window_ns $int1_window_ns \
+        comp1_upper_mv [format %.2f $comp1_upper] \
+        comp1_lower_mv [format %.2f $comp1_lower] \
+        comp2_upper_mv [format %.2f $comp2_upper] \
+        comp2_lower_mv [format %.2f $comp2_lower] \
+        cs1_cf1 [format %.6f $cs1_cf1] \
+        cs2_cf2 [format %.6f $cs2_cf2] \
+        cd2_cf2 [format %.6f $cd2_cf2] \
+        cr2_cf2 [format %.6f $cr2_cf2] \
+        noise_uv [format %.2f $noise] \
+        noise_seed 1]
+}
