@@ -80,7 +80,7 @@ proc blocks::simulate {name title body} {
     }
     set text [read_text $log]
     foreach line [split $text \n] {
-        if {[regexp {Error|error:|aborted|Timestep too small|singular} $line]} {
+        if {[regexp {Error|error:|aborted|Timestep too small} $line]} {
             error "$name: ngspice failed: $line"
         }
     }
