@@ -239,3 +239,33 @@ puts [format "v1_hold_mv = %.3f" $hold]
 # the bias line's 10 uA is drawn from the same supply, so it is counted
 set current [expr {-[measure supply_current]}]
 puts [format "power_mw = %.4f" [expr {$current * $vdd * 1000}]]
+
+# model against transistors: the same blocks simulated in this run, without mismatch or noise
+source [file join $root model blocks.tcl]
+source [file join $root model model.tcl]
+source [file join $root scripts sndr.tcl]
+if {[catch {
+    blocks::setup
+    set params [blocks::parameters]
+    dict set params noise_uv 0
+    foreach name $model::names {
+        if {$name ni {noise_uv noise_seed}} { puts "$name = [dict get $params $name]" }
+    }
+
+    set stimulus [file join $dir model_inputs.txt]
+    set channel [open $stimulus w]
+    foreach vin [lrange $inputs 1 end] { puts $channel [format %.17g [expr {$vin / $cascade::vref}]] }
+    close $channel
+    set words [model::run [model::compile $dir] [model::write_params [file join $dir model.params] $params] \
+        [file join $dir model.words] [list dc $stimulus]]
+    set model_codes [sndr::read_words $words]
+} message]} {
+    puts stderr "convert: model: $message"
+    exit 1
+}
+set difference 0
+foreach code [lrange $codes 1 end] model_code $model_codes number {1 2 3 4 5 6 7 8} {
+    puts [format "model_code%d = %d" $number $model_code]
+    set difference [expr {max($difference, abs($model_code - $code))}]
+}
+puts [format "model_diff_lsb9 = %.3f" [expr {[cascade::volts $difference] / $cascade::lsb9}]]

@@ -29,9 +29,9 @@ proc blocks::setup {} {
             error "$name is not set; run through signoff"
         }
     }
-    set dir $env(SIGNOFF_DIR)
-    set header $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
+    set dir [file normalize $env(SIGNOFF_DIR)]
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
     set vdd $env(SIGNOFF_VDD)
     if {[info exists env(SIGNOFF_TEMP)]} { set temp $env(SIGNOFF_TEMP) }
 }
@@ -73,8 +73,12 @@ proc blocks::simulate {name title body} {
     puts $channel ".end"
     close $channel
     file delete $log
-    # ngspice returns non-zero on some warnings, so the log decides
+    # ngspice returns non-zero on some warnings, so the log decides. It runs in the run
+    # folder, where the kit's model checks leave their report files.
+    set here [pwd]
+    cd $dir
     catch {exec ngspice -b $deck -o $log}
+    cd $here
     if {![file exists $log]} {
         error "$name: ngspice wrote no log"
     }
