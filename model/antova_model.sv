@@ -14,7 +14,6 @@ module antova_model (
     localparam real step_volts = 0.4;
 
     // block parameters
-    real ota1_gain_db, ota2_gain_db;
     real int1_settle_ns, int1_window_ns;
     real comp1_upper_mv, comp1_lower_mv, comp2_upper_mv, comp2_lower_mv;
     real cs1_cf1, cs2_cf2, cd2_cf2, cr2_cf2;
@@ -117,8 +116,6 @@ module antova_model (
 
     initial begin
         read_params();
-        ota1_gain_db   = values[0];
-        ota2_gain_db   = values[1];
         int1_settle_ns = values[2];
         int1_window_ns = values[3];
         comp1_upper_mv = values[4];
