@@ -177,3 +177,36 @@ the same resistance at four times the area. Sigma fell further to 7.08 mV (comp_
 samples), but the nominal trip error grew to -34.95 mV at ss_cold, -23.95 mV at ss_hot and 33.35 mV at
 ff_hot. That common-mode shift costs more than the 0.7 mV of sigma gained, so the degeneration
 devices were left at 0.5/1.6.
+
+Model rounding at the threshold ties
+------------------------------------
+
+The first model disagreed with the design equation at four of the 4001 points of the ideal DC sweep
+(the model's harness, u = ±0.3 and ±0.85). There a stage state lands exactly on ±1/2, for example
+5 × 0.3 - 1, and the model formed it in another order of floating-point operations, so it rounded to
+the other side of the threshold. The model now follows the equation's order of operations, with the
+Cd2 term written against Cs2, so that the ideal set forms 1.5 (v1 - d1) exactly. It then gives the
+equation's word at every point of the sweep.
+
+Flow timing without wire delays
+-------------------------------
+
+The first flow script extracted parasitics in its own OpenROAD session, which the timing engine never
+read, so 391 drivers were timed without wires. The script now reads the flow's own SPEF and fails if
+any net that has a load lacks parasitics. Nets that drive nothing (unused adder outputs and three
+clock-load cells) have no parasitics and are left out of that check.
+
+Clock tree missing from the SPEF
+--------------------------------
+
+With antova_logic as the flow's top, the clock is a bit of the input vector, and the clock tree's
+buffers and nets were named after in[4]. The SPEF reader could not match those names (STA-1650 and
+STA-1648), so even the flow's own final timing had no parasitics on the clock tree. The flow's top is
+now a wrapper with plain port names around the same antova_logic that d_cosim runs.
+
+Empty routing report
+--------------------
+
+The detailed router leaves its DRC report empty when there is no violation, so the report alone cannot
+tell a clean route from a missing one. The flow script takes the count from the router's metrics file,
+which must hold it, and checks it against the number of entries in the report.

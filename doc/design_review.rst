@@ -159,10 +159,11 @@ Third review
    * - T3
      - A planted fault in the drawn core's schematic never reaches a simulation, because the benches run
        the extraction and lvs fails first.
-     - Both planted circuit faults sit outside the core. The layout fault is a patch to the core's
-       drawing script.
-     - The circuit fault on the clock generator (reset_outside_phi1) and the layout fault on the core
-       (lvs of int1_core).
+     - Both planted circuit faults sit outside the core, and the one that moves a model figure aims at
+       model_sndr, whose bench runs in minutes, rather than at agreement, which reruns convert. The
+       layout fault is a patch to the core's drawing script.
+     - The circuit faults on the clock generator (reset_outside_phi1) and on Cr2 of integrator 2
+       (model_sndr, 46.40 dB at tt), and the layout fault on the core (lvs of int1_core).
    * - T4
      - ideal_levels must equal 408 exactly, and a swept error band reaches its full two steps only at
        the threshold ties u = k/8, where a stage state lands exactly on 1/2. A 1001-point sweep never
