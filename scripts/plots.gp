@@ -8,7 +8,7 @@ set xlabel "differential input (V)"
 set ylabel "code error (LSB, 9-bit scale)"
 set yrange [-1.5:1.5]
 set key top center horizontal
-plot work."/code_error.dat" using 1:2 with dots lc rgb "#3060a0" title "model, DC sweep", \
+plot work."/code_error.dat" using 1:2 with points pt 7 ps 0.2 lc rgb "#3060a0" title "model, DC sweep", \
      work."/transistor_codes.dat" using 1:2 with points pt 7 ps 1.2 lc rgb "#c03020" title "transistors, eight DC inputs"
 
 set output outdir."/spectrum.png"

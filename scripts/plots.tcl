@@ -1,7 +1,7 @@
 # datasheet plots from the real-number model: code error over the input range, output spectrum,
 # SNDR against input amplitude
 # usage: tclsh scripts/plots.tcl NOMINAL.params WORST.params CODES OUTDIR
-# NOMINAL holds one corner's block parameters (the code error plot), WORST the same with the
+# NOMINAL holds one corner's block parameters (the code error plot, drawn without noise), WORST the same with the
 # three-sigma terms of the SNDR row (spectrum and SNDR plots), CODES the transistor codes of the
 # eight DC inputs in the staircase format. The PNG files are written by gnuplot into OUTDIR.
 
@@ -26,6 +26,11 @@ proc write_data {path rows} {
 }
 
 set image [model::compile $work]
+
+# the DC sweep without the noise estimate, as the agreement row runs it
+set quiet [model::read_params $nominal]
+dict set quiet noise_uv 0
+set nominal [model::write_params [file join $work nominal.params] $quiet]
 
 # code error over the whole range, 32001 points including every tie
 set points 32001

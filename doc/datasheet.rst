@@ -1,0 +1,396 @@
+Antova column ADC
+=================
+
+Antova is one column of a column-parallel incremental ADC for a high-frame-rate CMOS image sensor,
+built on SKY130. Two first-order switched-capacitor incremental stages are cascaded (MASH 1-1), each
+with a 3-level quantizer, at an oversampling ratio of 16. A 20 MHz clock gives 16 integrating cycles
+and one reset cycle a conversion, so a word is delivered every 17 clock cycles, at 1.176 MS/s. The
+input is integrated while it moves, with no sample-and-hold in front of the converter, and the
+decimator's triangular weighting sets the signal response.
+
+.. code-block:: text
+
+               +--------+  V1   +--------+  V2
+    INP/INN -->|  int1  |--+--->|  int2  |--+
+               +--------+  |    +--------+  |
+                  ^        v       ^   ^    v
+                  |    +-------+   |   | +-------+
+                  |    | quant1|   |   | | quant2|
+                  |    +-------+   |   | +-------+
+                  |   d1  |  |     |   |  d2 |
+                  +-------+  +-----+   +-----+-------> decimator --> CODE[9:0], VALID
+                dac1          dac2 (d1)  dac2 (d2)        ^
+                                                          |
+    CLK --> clkgen (phi1, phi2, early phases) <-- sequencer (RST1, RST2, MASK1, MASK2)
+
+Stage 1 integrates the input against the reference that its DAC selects from its own decision d1.
+Stage 2 samples the stage-1 output, takes d1 back through a capacitor of the same ratio, and so
+integrates the stage-1 quantization error with a gain of 1.5 (Cs2 : Cf2 = 6 : 4). The decimator forms
+the word
+
+.. math::
+
+   N = 3 \sum_{n=1}^{16} (17 - n)\, d_1[n] + 2 \sum_{n=1}^{17} d_2[n]
+
+which is a signed integer in -408 .. +408. One code is 0.8 V / 408 = 1.96 mV of differential input,
+and the input is u = N / 408 of the reference with an error below one code. Figures in LSB refer to
+the 9-bit scale of 3.125 mV.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Function
+   * - int1
+     - OTA1, CMFB1 and the Cs1/Cf1 array (one drawn cell, int1_core), switches
+     - stage-1 integrator, Cs1 = 200 fF and Cf1 = 400 fF a side in 50 fF units
+   * - int2
+     - OTA2, CMFB2, capacitor array, switches, two DACs
+     - stage-2 integrator, Cs2 : Cd2 : Cr2 : Cf2 = 6 : 3 : 2 : 4 in 25 fF units
+   * - quant1, quant2
+     - two StrongARM comparators with set-reset latches each, one shared ladder
+     - 3-level quantizers, thresholds at ±0.2 V differential at 1.8 V
+   * - clkgen
+     - non-overlap generator and retiming latches
+     - φ1, φ2, early φ1e and φ2e and their complements, retimed RST and MASK
+   * - bias
+     - mirrors and a common-mode divider
+     - bias currents of both OTAs from IBIAS, and VCMI
+   * - sequencer, decimator
+     - synthesised logic
+     - 17-cycle counter, resets and masks, weighted accumulators
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - INP, INN
+     - analog input
+     - ±0.8 V differential full scale around VCM; the benches drive each side through 1 kΩ
+   * - REFP, REFN
+     - analog input
+     - VCM + 0.4 V and VCM - 0.4 V, carrying only DAC charge (no static current)
+   * - VCM
+     - analog input
+     - 0.8 V, output common mode of both integrators
+   * - IBIAS
+     - analog input
+     - 10 µA into the column from the bias line
+   * - CLK
+     - digital input
+     - 20 MHz, 50% duty cycle
+   * - RSTN
+     - digital input
+     - synchronous reset of the sequencer and decimator, active low
+   * - CODE[9:0]
+     - digital output
+     - word N in two's complement
+   * - VALID
+     - digital output
+     - high for one clock cycle while CODE holds a new word
+   * - D1P, D1N, D2P, D2N
+     - digital output
+     - quantizer decisions (above the upper threshold, below the lower one), for test
+   * - V1P, V1N, V2P, V2N
+     - analog output
+     - integrator outputs, for test only; any load adds to the integrators' own
+
+Frame timing
+------------
+
+CLK high holds φ1 and CLK low holds φ2. The comparators latch at the falling edge of φ2 and the
+decimator registers D1 and D2 at the falling edge of CLK. The sequencer changes RST1, RST2, MASK1 and
+MASK2 at the rising edge of CLK, and the clock generator retimes them so that each reset starts and
+ends in the gap after φ1 falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - φ1
+     - φ2
+   * - 0
+     - stage 2 samples V1 after its 16th integration
+     - stage 1 reset, stage 2 integrates its 16th error
+   * - 1
+     - stage 1 reset continues, stage 1 samples u[0]
+     - stage 1 integrates u[0] with d1 forced to 0, stage 2 reset
+   * - 2
+     - stage 2 reset continues, stage 1 samples u[1], stage 2 samples V1
+     - both integrate, d2 forced to 0
+   * - 3 to 16
+     - stage 1 samples u[k-1], stage 2 samples V1
+     - both integrate
+
+The last stage-2 decision d2[17] is taken after φ2 of cycle 0 and registered in cycle 1 of the next
+frame, so the word of a frame appears with VALID at the falling edge of CLK in cycle 1 of the next
+frame, 17 cycles (850 ns) after the falling edge at which stage 1 samples u[0]. After RSTN is released the first word
+follows the first complete frame.
+
+Results
+-------
+
+Every figure below comes from one ``bash .ci/run`` in a fresh clone, which runs
+``signoff run`` on each configuration in signoff/, unless the table names another run. Rows with
+"every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
+ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated:
+the extracted layout of the integrator-1 core with every other block from its schematic, the
+schematic alone, the real-number model, or the logic in Icarus or the OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 30 38
+
+   * - Row
+     - Limit
+     - Figure
+     - Bench, corners, source
+   * - function_typical
+     - ≤ 4 LSB
+     - 0.807 LSB
+     - convert, tt, extracted core
+   * - dc_codes
+     - ≤ 4 LSB
+     - 0.807 (tt), 0.753 (ss_cold), 0.502 (ss_hot), 0.753 (ff_hot)
+     - convert, every corner, extracted core
+   * - startup
+     - ≤ 4 LSB
+     - 0.565 (tt, ss_hot), 0.690 (ss_cold), 1.945 (ff_hot)
+     - convert, every corner, extracted core
+   * - power
+     - ≤ 4.6 mW
+     - 0.823 mW
+     - convert, tt, extracted core
+   * - agreement
+     - ≤ 2 LSB
+     - 1.255 (tt), 0.627 (ss_cold), 0 (ss_hot, ff_hot) LSB
+     - convert against the model with the same corner's block parameters
+   * - ota1_gain
+     - ≥ 60 dB
+     - 63.86 (ff_hot) to 69.42 dB
+     - ota1_ac, every corner, extracted core
+   * - ota1_pm
+     - ≥ 60°
+     - 71.77° (ff_hot) to 72.20°
+     - ota1_ac, every corner, extracted core
+   * - ota1_cm_pm
+     - ≥ 45°
+     - 90.93° (ff_hot) to 93.84°
+     - ota1_ac, every corner, extracted core
+   * - int1_settling
+     - ≤ 20 ns
+     - 13.44 (tt) to 15.65 ns (ss_cold)
+     - int1_step, every corner, extracted core
+   * - ota2_pm
+     - ≥ 60°
+     - 74.93° (ff_hot) to 77.36°
+     - ota2_ac, every corner, schematic
+   * - ota2_cm_pm
+     - ≥ 45°
+     - 78.99° (ff_hot) to 81.15°
+     - ota2_ac, every corner, schematic
+   * - comp_offset
+     - σ ≤ 10 mV
+     - σ 7.78 mV
+     - comp_offset, tt, 30 fixed-seed samples, schematic
+   * - model_sndr
+     - ≥ 48 dB
+     - 52.02 (tt), 50.77 (ss_cold), 50.86 (ss_hot), 51.16 (ff_hot) dB
+     - model, every corner, model with that corner's block parameters and three-sigma terms
+   * - model_sndr_stretch
+     - ≥ 51 dB (stretch)
+     - met at tt and ff_hot, missed by 0.23 dB at ss_cold and 0.14 dB at ss_hot
+     - model, as above
+   * - ideal_levels
+     - 408
+     - 408.000
+     - ideal, model with ideal blocks, 4001-point DC sweep
+   * - ideal_sqnr
+     - ≤ 0.5 dB
+     - 0.107 dB (53.081 dB against 52.974 dB)
+     - ideal, model with ideal blocks, -1 dBFS at bin 13 of 4096
+   * - decimator_bench
+     - 0
+     - 0 failures in 535 words
+     - decimator, RTL against the model in Icarus
+   * - decimator_reset
+     - 0
+     - 0 unknown outputs over 387 checked edges
+     - decimator, RTL in Icarus
+   * - flow_violations
+     - 0
+     - 0 (routing, antenna, unrouted)
+     - flow, OpenROAD on sky130hd
+   * - flow_setup
+     - ≥ 0 ns
+     - 2.158 ns (slow), 4.072 ns (fast)
+     - flow, with a 5% derate
+   * - flow_hold
+     - ≥ 0 ns
+     - 0.850 ns (slow), 0.277 ns (fast)
+     - flow, with a 5% derate
+
+The project's own rows hold as well: v1_hold (at most 10 mV) is 0.874 to 1.914 mV, convert_words and
+logic_words are 0 at every corner, the clock generator's non-overlap gaps are 1.10 to 2.29 ns against
+1 to 3 ns, the stage-1 reset stays out of φ1 of cycle 0 at every corner, and the offsets of OTA1 and
+OTA2 have σ of 0.816 mV (at most 1 mV) and 2.056 mV (at most 2.4 mV) over 30 fixed-seed samples at tt.
+The integrator-1 core passes drc and lvs, and its phase margin alone with bench bias is 71.51° to
+72.14° at tt, ss_cold and ff_hot.
+
+Codes at typical
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (V)
+     - +0.720
+     - -0.720
+     - +0.514
+     - -0.514
+     - +0.309
+     - -0.309
+     - +0.103
+     - -0.103
+   * - Code
+     - 366
+     - -366
+     - 261
+     - -262
+     - 158
+     - -158
+     - 53
+     - -52
+
+The codes come from convert at tt on the extracted core. The first word after the supply ramp, for
+0.41 V, is 210 (0.565 LSB from the ideal). A fixed-seed mismatch run of ten samples at tt stays within
+1.542 LSB (``make mismatch``), and every block's shortest bench holds its rows at four crossing
+corners of supply and temperature (``make crossings``).
+
+Power
+-----
+
+Power is the average supply current of the converter deck over frames 1 to 8, times VDD, and
+includes the 10 µA of the bias line and the kit inverters that drive the core's controls. The
+sequencer and decimator run in d_cosim there and draw nothing, so their power is the flow's
+vectorless estimate, given separately.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Analog core (mW)
+     - Logic, flow estimate (µW)
+   * - tt
+     - 1.80
+     - 0.823
+     - 143 (typical Liberty, 25 C, 1.8 V)
+   * - ss_cold
+     - 1.62
+     - 0.704
+     - 113 (slow Liberty, 100 C, 1.60 V)
+   * - ss_hot
+     - 1.62
+     - 0.723
+     - 113 (slow Liberty, 100 C, 1.60 V)
+   * - ff_hot
+     - 1.98
+     - 0.963
+     - 165 (fast Liberty, -40 C, 1.95 V)
+
+The logic figures are OpenSTA's with its default switching activity, not a simulation, and the
+kit's Liberty corners are not the converter's.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (µm²)
+     - Source
+   * - integrator-1 core (OTA1, CMFB1, Cs1/Cf1 array)
+     - 23025
+     - drawn layout, 116 by 201 µm
+   * - sequencer and decimator
+     - 3199 in cells, 6277 of core at 50% placement density
+     - OpenROAD flow on sky130hd
+   * - rest of the analog core
+     - 30500 (estimate)
+     - device area times the drawn core's ratio
+   * - total
+     - about 59800 (estimate), with the logic counted at its core area
+     -
+
+The rest of the analog core is not drawn. Its device area (``make area``) is the sum of W × L over
+its transistors, MIM capacitors and poly resistors: 4842 µm², of which the threshold ladder takes
+2048 µm² and the bias cell 1205 µm². The drawn core covers 23025 µm² for 3661 µm² of devices, a ratio
+of 6.29 for guard rings, dummies and wiring, and the estimate applies the same ratio to the rest.
+
+Plots
+-----
+
+The three model plots are drawn by ``make plots``, which runs the model bench and convert at tt
+into build/plots and then scripts/plots.tcl with gnuplot. The model takes the block parameters of
+that model run. The code error plot uses them as simulated, without the three-sigma terms and without
+the noise estimate, as the agreement row does, and the spectrum and the SNDR plot add the noise
+estimate and the three-sigma terms of the model_sndr row.
+
+.. figure:: code_error.png
+
+   Code error over the whole input range, from the model's DC sweep of 32001 points at tt, with
+   the eight codes of the transistor-level converter at tt marked. The model's band is tilted by its gain error. At ±0.72 V the transistor codes
+   are 366 and -366 and the model's 368 and -368, the largest difference of the agreement row at tt
+   (1.255 LSB).
+
+.. figure:: spectrum.png
+
+   Output spectrum of the model at tt for a -1 dBFS sine at bin 1021 of 4096 words (293 kHz),
+   without a window.
+
+.. figure:: sndr_amplitude.png
+
+   SNDR of the model at tt against the amplitude of the same sine.
+
+.. figure:: int1_core_layout.png
+
+   The integrator-1 core as drawn by layout/int1_core.tcl, rendered by layout/render.py.
+
+Verification
+------------
+
+``bash .ci/run`` builds the netlists, the logic and the core layout from source, runs the Tcl and
+Icarus tests of the project's own scripts (tests/run.tcl), and then ``signoff run`` on
+signoff/antova.toml and signoff/int1_core.toml. Every item not yet met stands in signoff/pending,
+which CI prints. Four planted faults, each a patch applied to a copy, must be caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+   * - the clock generator's reset flip-flop with both latches transparent in φ1
+     - reset_outside_phi1
+   * - Cr2 of three units in place of two
+     - model_sndr
+   * - the integrator-1 core drawn without the via that lands CMGATE on the sink gates
+     - lvs of int1_core
+   * - the decimator's stage-2 weight of 1 in place of 2
+     - decimator_bench
+
+Longer runs are make targets outside CI: ``make mismatch`` (doc/mismatch.rst), ``make crossings``
+(doc/crossings.rst), ``make flow``, ``make area`` and ``make plots``.

@@ -19,7 +19,7 @@ Antova is one column of a column-parallel incremental ADC for a high-frame-rate 
 
 ## Results
 
-Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout or the model. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Rows not yet met are listed in signoff/pending, which CI prints.
+Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. doc/datasheet.rst holds the same figures as a reference manual, with power at each corner, area and plots. signoff/pending, which CI prints, is empty: every row and part of the specification is built, and every binding row is met.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
@@ -27,6 +27,7 @@ Every figure names the bench and corner that made it and whether it comes from t
 | dc_codes | ≤ 4 LSB | 0.807 (tt), 0.753 (ss_cold), 0.502 (ss_hot), 0.753 (ff_hot) LSB | convert, every corner, extracted core |
 | startup | ≤ 4 LSB | 0.565 (tt, ss_hot), 0.690 (ss_cold), 1.945 (ff_hot) LSB | convert, every corner, extracted core |
 | power | ≤ 4.6 mW | 0.823 mW | convert, tt, extracted core |
+| agreement | ≤ 2 LSB | 1.255 (tt), 0.627 (ss_cold), 0 (ss_hot, ff_hot) LSB | convert against the model with the same run's block parameters |
 | v1_hold | ≤ 10 mV | 1.051 (tt), 0.897 (ss_cold), 0.874 (ss_hot), 1.914 (ff_hot) mV | convert, every corner, extracted core |
 | convert_words | 0 | 0 at every corner | convert, every corner, extracted core |
 | ota1_gain | ≥ 60 dB | 63.86 (ff_hot) to 69.42 dB | ota1_ac, every corner, extracted core |
@@ -43,16 +44,23 @@ Every figure names the bench and corner that made it and whether it comes from t
 | clock_gap_21 | 1 to 3 ns | 1.12 (ff_hot) to 2.29 ns | clkgen_check, every corner, schematic |
 | reset_outside_phi1 | 0 | 0 at every corner | clkgen_check, every corner, schematic |
 | logic_words | 0 | 0 at every corner | logic_cosim, every corner, schematic with the logic in d_cosim |
-| agreement | ≤ 2 LSB | not measured: the model is not built | convert against the model |
-| model_sndr | ≥ 48 dB | not measured: the model is not built | model |
-| model_sndr_stretch | ≥ 51 dB (stretch) | not measured: the model is not built | model |
-| ideal_levels, ideal_sqnr | 408 levels, ≤ 0.5 dB | not measured: the ideal model bench is not built | model with ideal blocks |
-| decimator_bench, decimator_reset | 0 | not measured: not built | Icarus |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured: the flow script is not built | OpenROAD |
+| model_sndr | ≥ 48 dB | 52.02 (tt), 50.77 (ss_cold), 50.86 (ss_hot), 51.16 (ff_hot) dB | model, every corner, model with that corner's block parameters and the three-sigma terms |
+| model_sndr_stretch | ≥ 51 dB (stretch) | missed at ss_cold (50.77 dB) and ss_hot (50.86 dB), met at tt and ff_hot | model, as above |
+| ideal_levels | 408 | 408.000 | ideal, model with ideal blocks, 4001-point DC sweep |
+| ideal_sqnr | ≤ 0.5 dB | 0.107 dB (53.081 dB against 52.974 dB) | ideal, model with ideal blocks, -1 dBFS at bin 13 of 4096 |
+| decimator_bench | 0 | 0 failures in 535 words | decimator, RTL against the model in Icarus |
+| decimator_reset | 0 | 0 unknown outputs over 387 checked edges | decimator, RTL in Icarus |
+| flow_violations | 0 | 0 | flow, OpenROAD on sky130hd |
+| flow_setup | ≥ 0 ns | 2.158 ns (slow), 4.072 ns (fast) | flow, 5% derate |
+| flow_hold | ≥ 0 ns | 0.850 ns (slow), 0.277 ns (fast) | flow, 5% derate |
 
-The drawn core measures 23025 µm² (signoff's int1_core.area_um2, its bounding box of 116 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. Its extracted netlist holds 1646 fF of wiring capacitance. Two planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, and the core drawn without the via that lands CMGATE on the sink gates fails lvs.
+The stretch row model_sndr_stretch gates nothing. signoff prints it as missed at ss_cold and ss_hot in every run and refuses a pending row for it (a pending row under which nothing fails is itself a failure), so it is recorded here and in the datasheet rather than in signoff/pending. At those corners the comparators trip 44 and 34 mV inside their nominal ±0.2 V (20 mV of it is the ladder following the 1.62 V supply), and the three-sigma terms cost another 0.9 and 1.1 dB.
 
-The figures come from one `bash .ci/run` in a fresh clone, which ends SIGNOFF PASS for signoff/int1_core.toml and SIGNOFF OPEN for signoff/antova.toml with every failing item on the pending list. The run took 16 minutes on 8 cores. Its report labels every row of signoff/antova.toml "met on the schematic", while its netlist folder holds int1_core as extracted by Magic and lists only the other blocks as simulated from their netlists; the rows that contain the core were judged on its extraction. ota1_ac prints the tail current source's drain-source voltage: 0.51 V at ss_cold and 0.66 V at ss_hot. The eight codes at tt are 366, -366, 261, -262, 158, -158, 53, -52 for ±0.72, ±0.514, ±0.309 and ±0.103 V, and the start-up word at 0.41 V is 210; each word equals the design equation applied to the quantizer decisions that the decimator registered. The fixed-seed mismatch run of convert (doc/mismatch.rst) stays within 1.542 LSB over ten seeds, and every block's shortest bench holds its rows at the crossing corners (doc/crossings.rst).
+The drawn core measures 23025 µm² (signoff's int1_core.area_um2, its bounding box of 116 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. Its extracted netlist holds 1646 fF of wiring capacitance. The sequencer and decimator take 3199 µm² of standard cells in a 6277 µm² core after the flow. Four planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units in place of two fails model_sndr (46.40 dB at tt), the core drawn without the via that lands CMGATE on the sink gates fails lvs, and the decimator's stage-2 weight of 1 in place of 2 fails decimator_bench (378 failures).
+
+The figures come from one `bash .ci/run` in a fresh clone. signoff's report labels every row of signoff/antova.toml "met on the schematic", while its netlist folder holds int1_core as extracted by Magic and lists only the other blocks as simulated from their netlists; the rows that contain the core were judged on its extraction. The eight codes at tt are 366, -366, 261, -262, 158, -158, 53, -52 for ±0.72, ±0.514, ±0.309 and ±0.103 V, and the start-up word at 0.41 V is 210; each word equals the design equation applied to the quantizer decisions that the decimator registered. The model converts the same inputs at tt to 368, -368, 263, -263, 158, -158, 52, -52. The fixed-seed mismatch run of convert (doc/mismatch.rst) stays within 1.542 LSB over ten seeds, and every block's shortest bench holds its rows at the crossing corners (doc/crossings.rst).
+
+The model's thermal noise is an estimate, not a transient noise simulation: a fixed-seed Gaussian added to each input sample, sized from the kT/C of Cs1 and a .noise run of the integrator network at the model bench's corner (857 µV per sample at tt, about 240 µV after the decimator's weighting). The logic's power (143 µW at the typical Liberty corner) is OpenSTA's vectorless estimate.
 
 ![Integrator-1 core](doc/int1_core_layout.png)
 
@@ -60,14 +68,25 @@ The core is drawn with the OTA in the middle, the capacitor array above it and C
 
 ## Commands
 
-The project needs the sign-off command `signoff`, installed on the machine, together with ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending. Each command below first runs scripts/setup.sh, which installs the distribution packages that the build uses and stops if a tool of the machine image is missing.
+The project needs the sign-off command `signoff`, installed on the machine, together with ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending. Each command below first runs scripts/setup.sh, which installs the distribution packages that the build uses and stops if a tool of the machine image is missing.
 
 | Purpose | Command |
 |---|---|
 | run the converter at typical and print its codes and errors | `bash scripts/setup.sh && make convert` |
 | run the tests (Tcl and Icarus tests, then `signoff run` on each configuration, then the pending list) | `bash scripts/setup.sh && make test` |
 
-The converter deck runs for about 10 minutes at each corner on one thread. Three more targets are not part of CI: `make layout` draws the integrator-1 core into build/layout, `make mismatch` runs the converter with fixed-seed mismatch at tt (doc/mismatch.rst) and `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.rst). doc/int1_core_layout.png was rendered from the drawn core by `$PYTHON_EXE layout/render.py build/layout/int1_core.gds doc/int1_core_layout.png`.
+The converter deck runs for about 10 minutes at each corner on one thread, and convert then simulates the blocks that give the model its parameters (about 3 minutes more). Several targets are not part of CI:
+
+| Target | Does |
+|---|---|
+| `make layout` | draws the integrator-1 core into build/layout |
+| `make mismatch` | the converter with fixed-seed mismatch at tt, recorded in doc/mismatch.rst |
+| `make crossings` | each block's shortest bench at the crossing corners, recorded in doc/crossings.rst |
+| `make flow` | the sequencer and decimator through the stock OpenROAD flow into build/flow |
+| `make area` | device area of each block of the analog core, for the datasheet's estimate |
+| `make plots` | the model bench and convert at tt, then doc/code_error.png, doc/spectrum.png and doc/sndr_amplitude.png through gnuplot (`apt-get install gnuplot-nox`), about 20 minutes |
+
+doc/int1_core_layout.png was rendered from the drawn core by `$PYTHON_EXE layout/render.py build/layout/int1_core.gds doc/int1_core_layout.png`.
 
 ## Layout of the tree
 
@@ -76,9 +95,11 @@ The converter deck runs for about 10 minutes at each corner on one thread. Three
 | cells | xschem leaf schematics and symbols |
 | spice | hand-written subcircuits above the leaves |
 | rtl | sequencer and decimator |
+| model | real-number model of the cascade, its harness, and the block simulations that give it its parameters |
+| flow | OpenROAD configuration, constraints and script for the sequencer and decimator |
 | layout | Magic script of the integrator-1 core and its three parts (OTA1, CMFB1, Cs1/Cf1 array) |
 | benches | ngspice decks, Tcl command benches and the crossing-corner configuration |
-| scripts | design equation, staircase, netlisting, and in scripts/draft the device lists that generate the leaf schematics and the integrator netlists (`make drafts`) |
+| scripts | design equation, staircase, ideal levels and SQNR, SNDR, device area, plots, netlisting, and in scripts/draft the device lists that generate the leaf schematics and the integrator netlists (`make drafts`) |
 | signoff | configurations (the converter, and the drawn integrator-1 core), the copy of the locked limits, pending list |
 | tests | Tcl tests, their cases and the planted-fault patches |
-| doc | design review, failure notes and plots |
+| doc | datasheet, design review, failure notes, mismatch and crossing records, plots |
