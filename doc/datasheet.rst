@@ -142,7 +142,7 @@ follows the first complete frame.
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` in a fresh clone, which runs
+Every figure below comes from one ``bash .ci/run`` in a fresh clone of commit 3e653f2, which runs
 ``signoff run`` on each configuration in signoff/, unless the table names another run. Rows with
 "every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
 ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated:
@@ -242,6 +242,13 @@ schematic alone, the real-number model, or the logic in Icarus or the OpenROAD f
      - 0.850 ns (slow), 0.277 ns (fast)
      - flow, with a 5% derate
 
+The stretch row model_sndr_stretch gates nothing and is missed at ss_cold and ss_hot. At those
+corners the comparators trip 44 and 34 mV inside their nominal ±0.2 V, of which 20 mV is the
+ladder following the 1.62 V supply, and the three-sigma terms cost another 0.9 and 1.1 dB. The
+model's thermal noise is an estimate: a fixed-seed Gaussian added to each input sample, sized from
+the kT/C of Cs1 and a .noise run of the integrator network at the bench's corner (857 µV a sample at
+tt).
+
 The project's own rows hold as well: v1_hold (at most 10 mV) is 0.874 to 1.914 mV, convert_words and
 logic_words are 0 at every corner, the clock generator's non-overlap gaps are 1.10 to 2.29 ns against
 1 to 3 ns, the stage-1 reset stays out of φ1 of cycle 0 at every corner, and the offsets of OTA1 and
@@ -284,35 +291,30 @@ Power
 
 Power is the average supply current of the converter deck over frames 1 to 8, times VDD, and
 includes the 10 µA of the bias line and the kit inverters that drive the core's controls. The
-sequencer and decimator run in d_cosim there and draw nothing, so their power is the flow's
-vectorless estimate, given separately.
+sequencer and decimator run in d_cosim there and draw nothing.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - VDD (V)
-     - Analog core (mW)
-     - Logic, flow estimate (µW)
+     - Power (mW)
    * - tt
      - 1.80
      - 0.823
-     - 143 (typical Liberty, 25 C, 1.8 V)
    * - ss_cold
      - 1.62
      - 0.704
-     - 113 (slow Liberty, 100 C, 1.60 V)
    * - ss_hot
      - 1.62
      - 0.723
-     - 113 (slow Liberty, 100 C, 1.60 V)
    * - ff_hot
      - 1.98
      - 0.963
-     - 165 (fast Liberty, -40 C, 1.95 V)
 
-The logic figures are OpenSTA's with its default switching activity, not a simulation, and the
-kit's Liberty corners are not the converter's.
+The logic adds 143 µW at the kit's typical Liberty corner (25 C, 1.8 V). That figure is OpenSTA's
+estimate with its default switching activity, not a simulation, and the flow reports it at that one
+corner only.
 
 Area
 ----
@@ -376,7 +378,8 @@ Verification
 ``bash .ci/run`` builds the netlists, the logic and the core layout from source, runs the Tcl and
 Icarus tests of the project's own scripts (tests/run.tcl), and then ``signoff run`` on
 signoff/antova.toml and signoff/int1_core.toml. Every item not yet met stands in signoff/pending,
-which CI prints. Four planted faults, each a patch applied to a copy, must be caught:
+which CI prints. In the recorded run both configurations ended SIGNOFF PASS and the list was empty.
+Four planted faults, each a patch applied to a copy, must be caught:
 
 .. list-table::
    :header-rows: 1
@@ -386,11 +389,11 @@ which CI prints. Four planted faults, each a patch applied to a copy, must be ca
    * - the clock generator's reset flip-flop with both latches transparent in φ1
      - reset_outside_phi1
    * - Cr2 of three units in place of two
-     - model_sndr
+     - model_sndr (46.05 to 46.40 dB)
    * - the integrator-1 core drawn without the via that lands CMGATE on the sink gates
      - lvs of int1_core
    * - the decimator's stage-2 weight of 1 in place of 2
-     - decimator_bench
+     - decimator_bench (378 failures)
 
 Longer runs are make targets outside CI: ``make mismatch`` (doc/mismatch.rst), ``make crossings``
 (doc/crossings.rst), ``make flow``, ``make area`` and ``make plots``.

@@ -163,7 +163,7 @@ Third review
        model_sndr, whose bench runs in minutes, rather than at agreement, which reruns convert. The
        layout fault is a patch to the core's drawing script.
      - The circuit faults on the clock generator (reset_outside_phi1) and on Cr2 of integrator 2
-       (model_sndr, 46.40 dB at tt), and the layout fault on the core (lvs of int1_core).
+       (model_sndr, 46.05 to 46.40 dB), and the layout fault on the core (lvs of int1_core).
    * - T4
      - ideal_levels must equal 408 exactly, and a swept error band reaches its full two steps only at
        the threshold ties u = k/8, where a stage state lands exactly on 1/2. A 1001-point sweep never

@@ -56,9 +56,9 @@ Every figure names the bench and corner that made it and whether it comes from t
 
 The stretch row model_sndr_stretch gates nothing. signoff prints it as missed at ss_cold and ss_hot in every run and refuses a pending row for it (a pending row under which nothing fails is itself a failure), so it is recorded here and in the datasheet rather than in signoff/pending. At those corners the comparators trip 44 and 34 mV inside their nominal ±0.2 V (20 mV of it is the ladder following the 1.62 V supply), and the three-sigma terms cost another 0.9 and 1.1 dB.
 
-The drawn core measures 23025 µm² (signoff's int1_core.area_um2, its bounding box of 116 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. Its extracted netlist holds 1646 fF of wiring capacitance. The sequencer and decimator take 3199 µm² of standard cells in a 6277 µm² core after the flow. Four planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units in place of two fails model_sndr (46.40 dB at tt), the core drawn without the via that lands CMGATE on the sink gates fails lvs, and the decimator's stage-2 weight of 1 in place of 2 fails decimator_bench (378 failures).
+The drawn core measures 23025 µm² (signoff's int1_core.area_um2, its bounding box of 116 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. Its extracted netlist holds 1646 fF of wiring capacitance. The sequencer and decimator take 3199 µm² of standard cells in a 6277 µm² core after the flow. Four planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units in place of two fails model_sndr (46.05 to 46.40 dB over the four corners), the core drawn without the via that lands CMGATE on the sink gates fails lvs, and the decimator's stage-2 weight of 1 in place of 2 fails decimator_bench (378 failures).
 
-The figures come from one `bash .ci/run` in a fresh clone. signoff's report labels every row of signoff/antova.toml "met on the schematic", while its netlist folder holds int1_core as extracted by Magic and lists only the other blocks as simulated from their netlists; the rows that contain the core were judged on its extraction. The eight codes at tt are 366, -366, 261, -262, 158, -158, 53, -52 for ±0.72, ±0.514, ±0.309 and ±0.103 V, and the start-up word at 0.41 V is 210; each word equals the design equation applied to the quantizer decisions that the decimator registered. The model converts the same inputs at tt to 368, -368, 263, -263, 158, -158, 52, -52. The fixed-seed mismatch run of convert (doc/mismatch.rst) stays within 1.542 LSB over ten seeds, and every block's shortest bench holds its rows at the crossing corners (doc/crossings.rst).
+The figures come from one `bash .ci/run` in a fresh clone of commit 3e653f2 with an empty HOME, which ended with exit status 0 after 32 minutes on 8 cores: "39 passed, 0 failed" for the Tcl and Icarus tests, SIGNOFF PASS for signoff/antova.toml (28 of 28 rows, 3 of 3 faults) and for signoff/int1_core.toml, and an empty pending list. CI aims at 30 minutes, and the four corners of convert (about 17 minutes each, model parameters included) set most of it. signoff's report labels every row of signoff/antova.toml "met on the schematic", while its netlist folder holds int1_core as extracted by Magic and lists only the other blocks as simulated from their netlists; the rows that contain the core were judged on its extraction. The eight codes at tt are 366, -366, 261, -262, 158, -158, 53, -52 for ±0.72, ±0.514, ±0.309 and ±0.103 V, and the start-up word at 0.41 V is 210; each word equals the design equation applied to the quantizer decisions that the decimator registered. The model converts the same inputs at tt to 368, -368, 263, -263, 158, -158, 52, -52. The fixed-seed mismatch run of convert (doc/mismatch.rst) stays within 1.542 LSB over ten seeds, and every block's shortest bench holds its rows at the crossing corners (doc/crossings.rst).
 
 The model's thermal noise is an estimate, not a transient noise simulation: a fixed-seed Gaussian added to each input sample, sized from the kT/C of Cs1 and a .noise run of the integrator network at the model bench's corner (857 µV per sample at tt, about 240 µV after the decimator's weighting). The logic's power (143 µW at the typical Liberty corner) is OpenSTA's vectorless estimate.
 
