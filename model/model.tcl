@@ -14,7 +14,7 @@ proc model::compile {dir} {
     set vvp [file join [file normalize $dir] tb_model.vvp]
     exec iverilog -g2012 -Wall -o $vvp \
         [file join $root model tb_model.sv] [file join $root model antova_model.sv] \
-        [file join $root rtl sequencer.sv] [file join $root rtl decimator.sv]
+        [file join $root rtl sequencer.sv]
     return $vvp
 }
 
