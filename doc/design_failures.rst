@@ -210,3 +210,12 @@ Empty routing report
 The detailed router leaves its DRC report empty when there is no violation, so the report alone cannot
 tell a clean route from a missing one. The flow script takes the count from the router's metrics file,
 which must hold it, and checks it against the number of entries in the report.
+
+Kit guard-ring contacts on a narrow resistor ring
+-------------------------------------------------
+
+The first attempt to tie the bias resistors' guard rings to VSS turned on the resistor generator's own
+ring contacts (viagb, viagt, viagl and viagr at 100) around the 1.65 µm wide res_high_po_0p35 ring. At
+the ring's corners the contacts came too close together (mcon.2 and ct.2 in 16 places) and metal1 was
+too narrow (m1.1). The kit ring is now drawn without its contact options, and the core's own ring
+procedure adds the mcon and metal1, keeping the contacts 0.48 µm from the corners as on the pair's ring.

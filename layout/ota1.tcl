@@ -127,6 +127,8 @@ namespace eval ota1 {
         bus $y [tcl::mathfunc::min {*}$xs {*}$extend] [tcl::mathfunc::max {*}$xs {*}$extend]
     }
 
+    # The kit's own ring vias (viagb and the like) crowd the corners of a ring this narrow and
+    # fail mcon spacing, so the ring's metal is drawn over it here instead.
     proc resistor {name l x bottom} {
         variable origin
         lassign $origin ox oy
@@ -138,21 +140,31 @@ namespace eval ota1 {
         set height [expr {($y2 - $y1) / 200.0}]
         move to [expr {$x - $width / 2 + $ox}]um [expr {$bottom + $oy}]um
         select clear
+        set inset 0.18
+        ptap_ring [expr {$x - $width / 2 + $inset}] [expr {$bottom + $inset}] \
+            [expr {$x + $width / 2 - $inset}] [expr {$bottom + $height - $inset}] 0
         return [list [expr {$bottom + 1.9125}] [expr {$bottom + $height - 1.9125}]]
     }
 
-    # p-tap ring drawn the way the device generator draws its own
-    proc ptap_ring {x1 y1 x2 y2} {
+    # p-tap ring drawn the way the device generator draws its own, with metal1 all round;
+    # over a ring that the generator drew, only the metal is added
+    proc ptap_ring {x1 y1 x2 y2 {tap 1}} {
         set t 0.17
         foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $t}] $x1 [expr {$y2 - $t}] $x2 $y2 \
                                $x1 $y1 [expr {$x1 + $t}] $y2 [expr {$x2 - $t}] $y1 $x2 $y2] {
-            paint_box psubdiff $a $b $c $d
-            paint_box locali $a $b $c $d
+            if {$tap} {
+                paint_box psubdiff $a $b $c $d
+                paint_box locali $a $b $c $d
+            }
+            paint_box metal1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
         }
-        paint_box psubdiffcont [expr {$x1 + 0.48}] $y1 [expr {$x2 - 0.48}] [expr {$y1 + $t}]
-        paint_box psubdiffcont [expr {$x1 + 0.48}] [expr {$y2 - $t}] [expr {$x2 - 0.48}] $y2
-        paint_box psubdiffcont $x1 [expr {$y1 + 0.48}] [expr {$x1 + $t}] [expr {$y2 - 0.48}]
-        paint_box psubdiffcont [expr {$x2 - $t}] [expr {$y1 + 0.48}] $x2 [expr {$y2 - 0.48}]
+        set layers [expr {$tap ? {psubdiffcont mcon} : {mcon}}]
+        foreach layer $layers {
+            paint_box $layer [expr {$x1 + 0.48}] $y1 [expr {$x2 - 0.48}] [expr {$y1 + $t}]
+            paint_box $layer [expr {$x1 + 0.48}] [expr {$y2 - $t}] [expr {$x2 - 0.48}] $y2
+            paint_box $layer $x1 [expr {$y1 + 0.48}] [expr {$x1 + $t}] [expr {$y2 - 0.48}]
+            paint_box $layer [expr {$x2 - $t}] [expr {$y1 + 0.48}] $x2 [expr {$y2 - 0.48}]
+        }
     }
 
     proc draw {} {
@@ -357,9 +369,10 @@ namespace eval ota1 {
         set ring [expr {2 * $mp_width + 1.17}]
         ptap_ring -$ring $ringlow $ring [expr {$ringhigh}]
 
-        # bias resistors at the left edge
+        # bias resistors at the left edge, their guard rings on the sink rail
         lassign [resistor RB1 32 -60.6 0.0] rb1_low rb1_high
         lassign [resistor RB2 28 -63.4 0.0] rb2_low rb2_high
+        paint_box metal1 -63.4 [expr {$n1rail - 0.175}] -$edge [expr {$n1rail + 0.175}]
 
         # supply trunks
         foreach x {-14.0 14.0} {
@@ -372,6 +385,14 @@ namespace eval ota1 {
         }
         pin VSS -14.0 [lindex $c1 1]
         pin VDD 14.0 [lindex $c3 1]
+
+        # pair's ring down to the cascode rail at both sides
+        set ringrail [expr {$ringlow + 0.085}]
+        foreach x {-20.0 20.0} {
+            stack $x $n2rail
+            stack $x $ringrail
+            trunk $x $n2rail $ringrail
+        }
 
         # folded nodes and outputs
         set s1 [slot $mc1 1]
