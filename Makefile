@@ -51,7 +51,7 @@ test: netlists logic layout tcltest signoff pending
 
 # leaf schematics and integrator netlists from their device lists in scripts/draft
 # leaf cells drawn from a device list; logic_buf is drawn in xschem
-DRAFTED := int1_core ota2 cmfb2 bias clkgen ladder strongarm dac_tg refbank
+DRAFTED := int1_core ota2 cmfb2 bias clkgen strongarm dac_tg refbank
 .PHONY: drafts
 drafts:
 	@for cell in $(DRAFTED); do $(TCLSH) scripts/draft/leaf.tcl scripts/draft/$$cell.tcl cells/$$cell.sch cells/$$cell.sym; done

@@ -1,9 +1,9 @@
-comp_offset: trip point of the upper quantizer comparator against the ladder threshold
+comp_offset: trip point of the upper quantizer comparator against the bank threshold
 
 .param vcm = 0.8
 .param period = 50n
 .param tfirst = 10n
-.param thnom = {0.2 * vdd / 1.8}
+.param thnom = 0.2
 
 * coarse pass, 4 mV a cycle over 124 mV either side of the threshold
 .param warm = 3
@@ -32,7 +32,7 @@ rclock clksrc ckc 100
 
 .include $ROOT/spice/quant.spice
 
-xladder thh thl vdd 0 ladder
+.include $ROOT/benches/bank.inc
 xquant vp vn thh thl ckc dp dn vdd 0 quant
 
 * two dac_tg decoders and the logic bridge
@@ -52,7 +52,7 @@ meas tran coarse_first avg high from=170n to=420n
 meas tran coarse_last avg high from=3020n to=3270n
 meas tran coarse_high integ high from=170n to=3270n
 let coarse_count = 62 - floor(coarse_high / 50n + 0.5)
-let thnom = 0.2 * supply / 1.8
+let thnom = 0.2
 let fine_low = thnom - 0.124 + (coarse_count - 1) * 4m - 5.5m
 set supply = "$&supply"
 set coarse_count = "$&coarse_count"
@@ -61,7 +61,7 @@ set coarse_first = "$&coarse_first"
 set coarse_last = "$&coarse_last"
 
 * fine pass, 0.1 mV a cycle from 5.5 mV below the coarse interval to 1.5 mV above it,
-* after eight cycles at its start so that the kickback ripple on the ladder taps settles.
+* after eight cycles at its start so that the kickback ripple on the threshold taps settles.
 * The coarse ramp reads the trip up to a step high, because the comparator keeps some
 * memory of the previous cycle's input, hence the wider margin below.
 alterparam warm = 8

@@ -18,8 +18,8 @@ set vdd $env(SIGNOFF_VDD)
 set period 50.0
 set frame [expr {17 * $period}]
 set ramp 200.0
-set release 420.0
-set cycle1 450.0
+set release 1070.0
+set cycle1 [expr {(floor($release / $period) + 1) * $period}]
 set frames 9
 set startup_input 0.41
 
@@ -89,7 +89,14 @@ for {set f 0} {$f <= $frames} {incr f} {
 
 set from [cycle_start 1 0]
 set to [cycle_start $frames 0]
-append measures [format ".meas tran supply_current avg i(vsupply) from=%.1fn to=%.1fn\n" $from $to]
+append measures [format ".meas tran supply_current avg i(vcolumn) from=%.1fn to=%.1fn\n" $from $to]
+append measures [format ".meas tran bank_current avg i(vbank) from=%.1fn to=%.1fn\n" $from $to]
+
+set lines ""
+foreach line {refp refn vcm thh thl} {
+    append lines [format "r%s bank_%s %s sky130_fd_pr__res_generic_m4 w=3 l=1280\n" $line $line $line]
+    append lines [format "c%s %s vss 128f\n" $line $line]
+}
 
 set deck [file join $dir convert.sp]
 set channel [open $deck w]
@@ -102,8 +109,10 @@ puts $channel [inline spice/quant.spice]
 puts $channel [inline spice/logic.spice]
 puts $channel [inline spice/core.spice]
 puts $channel "
-* supply ramp with no initial conditions
-vsupply vdd 0 PWL(0 0 ${ramp}n $vdd)
+* supply ramp with no initial conditions, the column and the bank on sense sources
+vsupply vdd_source 0 PWL(0 0 ${ramp}n $vdd)
+vcolumn vdd_source vdd 0
+vbank vdd_source vdd_bank 0
 vground vss 0 0
 
 * bench sources and their impedances
@@ -111,31 +120,40 @@ vinp inp_source 0 $inp
 vinn inn_source 0 $inn
 rinp inp_source inp 1k
 rinn inn_source inn 1k
-vrefp refp_source 0 PWL(0 0 ${ramp}n 1.2)
-vrefn refn_source 0 PWL(0 0 ${ramp}n 0.4)
-vvcm vcm_source 0 PWL(0 0 ${ramp}n 0.8)
-rrefp refp_source refp 100
-rrefn refn_source refn 100
-rvcm vcm_source vcm 100
 vbias vdd ibias_source 0
 ibias ibias_source ibias 10u
+
+* the bank's reference from a shared divider, rising with the supply
+vvrp vrp_source 0 PWL(0 0 ${ramp}n 1.2)
+vvrn vrn_source 0 PWL(0 0 ${ramp}n 0.4)
+vvrc vrc_source 0 PWL(0 0 ${ramp}n 0.8)
+rvrp vrp_source vrp 10k
+rvrn vrn_source vrn 10k
+rvrc vrc_source vrc 10k
+ibank vdd_bank ibank 10u
+xbank vrp vrn vrc ibank bank_refp bank_refn bank_vcm bank_thh bank_thl vdd_bank vss refbank
+
+* This column sits at the far end of 64 columns at a 20 um pitch, on metal4 lines 3 um wide.
+$lines
 
 * clock and logic reset with 1 ns edges
 vclock clk_source 0 PULSE(0 $vdd 0 1n 1n 24n 50n)
 rclock clk_source clk 50
 vreset rstn 0 PWL(0 0 ${release}n 0 [expr {$release + 1}]n $vdd)
 
-xdut inp inn refp refn vcm ibias clk rstn d1p d1n d2p d2n v1p v1n v2p v2n
+xdut inp inn refp refn vcm thh thl ibias clk rstn d1p d1n d2p d2n v1p v1n v2p v2n
 + valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss antova
 
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-.save v(v1p) v(v1n) v(d1p) v(d1n) v(d2p) v(d2n) i(vsupply)
+.save v(v1p) v(v1n) v(d1p) v(d1n) v(d2p) v(d2n) i(vcolumn) i(vbank)
+.save v(refp) v(refn) v(vcm) v(thh) v(thl)
 .options method=gear
 .tran 0.25n ${stop}n
 $measures
 .control
 set num_threads=1
 run
+wrdata [file join $dir bank.txt] v(refp) v(refn) v(vcm) v(thh) v(thl)
 quit
 .endc
 .end"
@@ -236,9 +254,26 @@ for {set f 1} {$f <= $frames} {incr f} {
 }
 puts [format "v1_hold_mv = %.3f" $hold]
 
-# the bias line's 10 uA is drawn from the same supply, so it is counted
-set current [expr {-[measure supply_current]}]
-puts [format "power_mw = %.4f" [expr {$current * $vdd * 1000}]]
+# the bias line's 10 uA is drawn from the same supply, so it is counted, and so is a
+# 64th of the bank
+set current [measure supply_current]
+set bank [expr {[measure bank_current] / 64}]
+puts [format "column_power_mw = %.4f" [expr {$current * $vdd * 1000}]]
+puts [format "bank_share_mw = %.4f" [expr {$bank * $vdd * 1000}]]
+puts [format "power_mw = %.4f" [expr {($current + $bank) * $vdd * 1000}]]
+
+# the bank's lines at this column before the release
+source [file join $root benches deck.tcl]
+if {[catch {deck::settle_time [file join $dir bank.txt] 5 [expr {$release * 1e-9}] 1e-3 [expr {$period * 1e-9}] 0.5e-9} settled]} {
+    puts stderr "convert: $settled"
+    exit 1
+}
+puts [format "bank_settle_ns = %.1f" [expr {$settled * 1e9}]]
+puts [format "release_ns = %.1f" $release]
+if {$settled * 1e9 > $release - 50.0} {
+    puts stderr "convert: the bank had not settled 50 ns before the release"
+    exit 1
+}
 
 # model against transistors: the same blocks simulated in this run, without mismatch or noise
 source [file join $root model blocks.tcl]
@@ -256,9 +291,11 @@ if {[catch {
     set channel [open $stimulus w]
     foreach vin [lrange $inputs 1 end] { puts $channel [format %.17g [expr {$vin / $cascade::vref}]] }
     close $channel
+    set decisions [file join $dir model.decisions]
     set words [model::run [model::compile $dir] [model::write_params [file join $dir model.params] $params] \
-        [file join $dir model.words] [list dc $stimulus]]
+        [file join $dir model.words] [list dc $stimulus] $decisions]
     set model_codes [sndr::read_words $words]
+    set model_decisions [model::read_decisions $decisions]
 } message]} {
     puts stderr "convert: model: $message"
     exit 1
@@ -269,3 +306,17 @@ foreach code [lrange $codes 1 end] model_code $model_codes number {1 2 3 4 5 6 7
     set difference [expr {max($difference, abs($model_code - $code))}]
 }
 puts [format "model_diff_lsb9 = %.3f" [expr {[cascade::volts $difference] / $cascade::lsb9}]]
+
+# every registered decision of the eight dc frames, d1[1..16] and d2[2..17], against the model's
+set compared 0
+set differing 0
+for {set f 1} {$f <= 8} {incr f} {
+    lassign [dict get $model_decisions $f] model_d1 model_d2
+    for {set n 1} {$n <= 16} {incr n} {
+        if {[decision 1 $f $n] != [lindex $model_d1 $n-1]} { incr differing }
+        if {[decision 2 $f [expr {$n + 1}]] != [lindex $model_d2 $n-1]} { incr differing }
+        incr compared 2
+    }
+}
+puts [format "decisions_compared = %d" $compared]
+puts [format "decision_mismatches = %d" $differing]

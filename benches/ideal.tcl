@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# model with ideal blocks against the design equation: DC sweep for the level count, low-bin sine for the SQNR
+# model with ideal blocks against the design equation, word for word: DC sweep for the level count, low-bin sine for the SQNR
 
 set root [pwd]
 source [file join $root scripts ideal.tcl]
@@ -41,23 +41,37 @@ if {[llength $words] != $points} {
 
 # the design equation on the same grid
 lassign [ideal::sweep $points] - expected
-set mismatches 0
+set dc_mismatches 0
 foreach word $words reference $expected {
-    if {$word != $reference} { incr mismatches }
+    if {$word != $reference} { incr dc_mismatches }
 }
 set levels [ideal::levels $inputs $words]
 set script_levels [ideal::levels $inputs $expected]
 
 # sine
 set stimulus [list sine $dbfs $bin $frames]
-if {[catch {sndr::analyse [sndr::read_words [model::run $image $params [file join $dir sine.words] $stimulus]] $bin} result]} {
+if {[catch {sndr::read_words [model::run $image $params [file join $dir sine.words] $stimulus]} sine_words]} {
+    fail $sine_words
+}
+if {[llength $sine_words] != $frames} {
+    fail "the model gave [llength $sine_words] words for $frames frames"
+}
+if {[catch {sndr::analyse $sine_words $bin} result]} {
     fail $result
 }
 set sqnr [dict get $result sndr_db]
 set script_sqnr [ideal::sqnr $script_levels $dbfs]
 
+# the same sine through the design equation, sampled at the same instants
+set sine_mismatches 0
+foreach word $sine_words reference [cascade::sine_words $dbfs $bin $frames] {
+    if {$word != $reference} { incr sine_mismatches }
+}
+
 puts [format "grid_points = %d" $points]
-puts [format "equation_mismatches = %d" $mismatches]
+puts [format "dc_mismatches = %d" $dc_mismatches]
+puts [format "sine_mismatches = %d" $sine_mismatches]
+puts [format "equation_mismatches = %d" [expr {$dc_mismatches + $sine_mismatches}]]
 puts [format "script_levels = %.3f" $script_levels]
 puts [format "levels = %.3f" $levels]
 puts [format "script_sqnr_db = %.3f" $script_sqnr]

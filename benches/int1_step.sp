@@ -4,14 +4,9 @@ int1_step: integrator-1 settling in the integrating phase with stage-2 and quant
 
 .param tc = 50n
 
-* supplies, references and bias
+* supply, reference bank and bias
 vsupply vdd 0 {vdd}
-vrefp refp_source 0 1.2
-rrefp refp_source refp 100
-vrefn refn_source 0 0.4
-rrefn refn_source refn 100
-vcm vcm_source 0 0.8
-rcm vcm_source vcm 100
+.include $ROOT/benches/bank.inc
 
 * bias line into the bias cell; its second output draws its share from the supply
 ibias_line vdd ibias 10u
@@ -102,8 +97,7 @@ xt2n t2n p1e vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 
 xg2p t2p p2e vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xg2n t2n p2e vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* quantizer-1 comparators on V1, thresholds from the ladder
-xladder thh thl vdd 0 ladder
+* quantizer-1 comparators on V1, thresholds from the bank
 xcompp v1p v1n thh thl ckc qp qpb vdd 0 strongarm
 xcompn v1n v1p thh thl ckc qn qnb vdd 0 strongarm
 cqp qp 0 5f

@@ -10,9 +10,6 @@ set dbfs -1
 set bin 1021
 set frames 4096
 
-# three sigma of the comparator offset limit
-set offset_mv 30.0
-
 proc sndr_of {params name} {
     global vvp dir dbfs bin frames
     set path [model::write_params [file join $dir $name.params] $params]
@@ -29,6 +26,17 @@ if {[catch {
     foreach name $model::names {
         if {$name ne "noise_seed"} { puts "$name = [dict get $params $name]" }
     }
+    foreach {name value} $blocks::figures { puts "$name = $value" }
+
+    # comparator offset from fixed-seed mismatch samples at this corner
+    set nominal [list [dict get $params comp1_upper_mv] [dict get $params comp2_upper_mv] \
+        [dict get $params comp1_lower_mv] [dict get $params comp2_lower_mv]]
+    lassign [blocks::comparator_offsets $nominal] sigma samples mean
+    set offset_mv [expr {3 * $sigma}]
+    puts [format "comp_offset_samples = %d" $samples]
+    puts [format "comp_offset_mean_mv = %.3f" $mean]
+    puts [format "comp_offset_sigma_mv = %.3f" $sigma]
+    puts [format "comp_offset_3sigma_mv = %.3f" $offset_mv]
     foreach {name sigma} $blocks::sigma {
         puts [format "%s_sigma_pct = %.4f" $name [expr {100 * $sigma}]]
     }

@@ -2,8 +2,7 @@ ota1_ac: integrator-1 core in its integrating-phase network, differential and co
 
 vsupply vdd 0 {vdd}
 iref vdd ibias 10u
-vcm vcm_source 0 0.8
-rcm vcm_source vcm 100
+.include $ROOT/benches/bank.inc
 xbias ibias ib1 ib2 vcmi vdd 0 bias
 
 .include $ROOT/benches/ota1_loop.inc

@@ -2,8 +2,7 @@ ota2_ac: ota2 with cmfb2 in the integrating-phase network of integrator 2, diffe
 
 vsupply vdd 0 {vdd}
 iref vdd ibias 10u
-vcm vcm_source 0 0.8
-rcm vcm_source vcm 100
+.include $ROOT/benches/bank.inc
 xbias ibias ib1 ib2 vcmi vdd 0 bias
 
 * integrating phase held

@@ -3,8 +3,7 @@ ota2_offset: input-referred offset of ota2 with cmfb2 clocked, unity differentia
 * supply ramp from zero, every capacitor starts without charge
 vsupply vdd 0 pwl(0 0 100n {vdd})
 iref vdd ibias 10u
-vcm vcm_source 0 0.8
-rcm vcm_source vcm 100
+.include $ROOT/benches/bank.inc
 xbias ibias ib1 ib2 vcmi vdd 0 bias
 
 * non-overlapping phases at 20 MHz with 1 ns edges, started after the ramp

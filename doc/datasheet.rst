@@ -52,8 +52,8 @@ Blocks
      - OTA2, CMFB2, capacitor array, switches, two DACs
      - stage-2 integrator, Cs2 : Cd2 : Cr2 : Cf2 = 6 : 3 : 2 : 4 in 25 fF units
    * - quant1, quant2
-     - two StrongARM comparators with set-reset latches each, one shared ladder
-     - 3-level quantizers, thresholds at ±0.2 V differential at 1.8 V
+     - two StrongARM comparators with set-reset latches each
+     - 3-level quantizers on the bank's thresholds, ±(REFP - REFN) / 4 differential
    * - clkgen
      - non-overlap generator and retiming latches
      - φ1, φ2, early φ1e and φ2e and their complements, retimed RST and MASK
@@ -63,6 +63,9 @@ Blocks
    * - sequencer, decimator
      - synthesised logic
      - 17-cycle counter, resets and masks, weighted accumulators
+   * - refbank (shared)
+     - three regulators, threshold ladder, bank decoupling
+     - REFP, REFN, VCM, THH and THL for 64 columns (doc/bank.rst)
 
 Pins
 ----
@@ -81,10 +84,13 @@ Pins
      - ±0.8 V differential full scale around VCM; the benches drive each side through 1 kΩ
    * - REFP, REFN
      - analog input
-     - VCM + 0.4 V and VCM - 0.4 V, carrying only DAC charge (no static current)
+     - VCM + 0.4 V and VCM - 0.4 V from the reference bank, carrying only DAC charge
    * - VCM
      - analog input
-     - 0.8 V, output common mode of both integrators
+     - 0.8 V from the reference bank, output common mode of both integrators
+   * - THH, THL
+     - analog input
+     - quantizer thresholds from the reference bank, VCM + 0.1 V and VCM - 0.1 V
    * - IBIAS
      - analog input
      - 10 µA into the column from the bias line

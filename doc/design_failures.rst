@@ -219,3 +219,70 @@ ring contacts (viagb, viagt, viagl and viagr at 100) around the 1.65 µm wide re
 the ring's corners the contacts came too close together (mcon.2 and ct.2 in 16 places) and metal1 was
 too narrow (m1.1). The kit ring is now drawn without its contact options, and the core's own ring
 procedure adds the mcon and metal1, keeping the contacts 0.48 µm from the corners as on the pair's ring.
+
+Reference pass device off its mirror's density
+----------------------------------------------
+
+In the first reference bank the pass device of each buffer was short and ran at another current
+density than the mirror that drives it, so its gate sat 180 mV from the mirror's and REFP carried a
+2.4 mV systematic offset (refbank_ac, tt). Each pass device now has the mirror's length and the mirror's
+density at the idle ladder current.
+
+REFN pair out of saturation at ff_hot
+-------------------------------------
+
+The PMOS pair of the REFN buffer left saturation at ff_hot, where its drain margin REFN + |Vth,p| minus
+the mirror's gate voltage is smallest. The mirror and pass device of that buffer are now LVT NMOS.
+
+Bank start-up held back by its compensation
+-------------------------------------------
+
+The pass gate's series RC must charge to the pass device's gate-source voltage through its resistor,
+and with 60 pF the bank took about 1.0 µs to start at tt. A 1.5 µs ring appeared when that capacitor
+returned to the mirror's diode instead of the rail. The capacitor now returns to the rail and is 20 to
+30 pF on a 400 µA first-stage tail, a time constant near 70 ns, and the bank starts within 750 ns at
+every corner.
+
+Loop gain read through the reference pin
+----------------------------------------
+
+The first loop-gain reading of the bank took the buffer as H/(1 - H) with the 10 kΩ reference pin as a
+fixed input, and put REFP at ss_cold under full load at 85° where it was 57.8°. The pair's tail pulls on
+that pin, which is a second feedback path. refbank_ac now opens the loop in two AC runs, the reference
+driven and then a current into the output, and their product agrees with a break at the feedback gate
+within 0.2° on a copy with that gate split. The pair area was cut from 320 to 80 µm², so that the tail
+pulls less on the pin.
+
+Input path weaker than the DAC path
+-----------------------------------
+
+The transistor codes at tt were about 0.5 % low against the model, which a Cs1/Cf1 ratio cannot cause
+because Cs1 carries both the input and the DAC charge. int1_paths measures the input path 0.4 % weaker
+on the extracted core. The bottom-plate wiring couples about 1.2 fF straight to the Cf1 net outside the
+top-plate switch (0.3 fF to the other side), and that coupling returns the input's step in phi2 while it
+keeps the DAC's. The model takes the ratio as input_ratio. Routing the bottom plates clear of the Cf1 net
+would remove it, and is left to the next drawing of the core.
+
+Noise referred through the whole phase-2 output
+-----------------------------------------------
+
+The model's noise estimate divided the whole phase-2 output noise of the integrator network by a1, about
+860 µV a sample at tt. Only the charge that Cf1 keeps, Cs1 times the voltage across it when the switches
+open, carries into the next sample, and that referral gives 270 µV at tt. A seeded transient noise run
+confirms the referral (doc/noise.rst).
+
+Mismatch draws of a block deck run by hand
+------------------------------------------
+
+A block deck run by hand, without signoff's initialisation folder (ngbehavior=hsa), drew other mismatch
+for the same seed: comparator seed 1 gave +1.1 and +4.7 mV where signoff's run gave -6.1 and +16.2 mV.
+Every run by hand now sets SPICE_USERINIT_DIR to that folder.
+
+Comparator offset draws that follow the netlist
+-----------------------------------------------
+
+Once the thresholds came from the reference bank, comp_offset's 30 fixed seeds gave 11.53 mV of sigma
+with one version of the bank and 8.41 mV with the next, because every device ahead of the comparator in
+the netlist takes its own draws and so shifts the comparator's. Over 90 samples the sigma is 8.24 mV.
+The row holds with the committed bank, and its margin is thin against the row's 10 mV: a comparator with
+less offset is the cure, not another order of the netlist.

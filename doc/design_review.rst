@@ -4,11 +4,10 @@ Design review
 The plan was read against the specification before any circuit was drawn, and every fault found was
 worked as a concrete failing case. The plan was then changed. The table gives each case, its severity,
 the change and the test or run that shows it closed. Since the integrator-1 core was drawn, the benches
-that contain it (ota1_ac, ota1_offset, int1_step and convert) simulate its extracted netlist, and in
-those runs convert met function_typical, dc_codes, startup, v1_hold and convert_words at tt, ss_cold,
-ss_hot and ff_hot, and int1_step and ota1_ac met their rows at every corner. The fixed-seed mismatch
-run of convert (``make mismatch``) is recorded in doc/mismatch.rst. No model run has been made, so the
-cases that name the model are open on the pending list.
+that contain it (ota1_ac, ota1_offset, int1_step and convert) simulate its extracted netlist. The model,
+the ideal bench, the decimator benches and the flow are built, and every row that the cases below name
+is judged in CI unless the case says otherwise. Later readings covered the landed converter (fourth
+review) and the work beyond the specification, the shared reference bank and the third stage.
 
 Serious
 -------
@@ -28,7 +27,7 @@ Serious
        in cycle 1.
      - Tcl test "word needs the final stage-2 decision" (design equation); Icarus test "decimator words
        against the design equation", whose first frame is d2[17] alone; logic_words row
-       (logic_cosim, frame 1 needs d2[17]); ideal rows once the model exists.
+       (logic_cosim, frame 1 needs d2[17]); ideal_levels and ideal_sqnr (ideal bench).
    * - B1
      - A threshold ladder across REFP and REFN drew 19 µA through the reference's source impedance,
        and +0.72 V read 11.5 LSB high at every corner.
@@ -70,7 +69,7 @@ Minor
        codes.
      - Levels are the full-scale span over the peak-to-peak ideal error band, and the staircase script
        judges error against the band.
-     - Tcl test "ideal sweep stays within one step"; ideal_levels once the model exists.
+     - Tcl test "ideal sweep stays within one step"; ideal_levels (ideal bench).
    * - R3
      - A StrongARM precharges when phi2 rises, just as the DAC reads its decision.
      - A NAND set-reset latch after each StrongARM holds the decision.
@@ -89,9 +88,12 @@ Minor
      - ota1_offset row; ``make mismatch``, ten fixed seeds of convert at tt on the extracted core,
        recorded in doc/mismatch.rst.
    * - B3
-     - A 25 fF unit has 0.83 % sigma, so the ratio line of the budget was too small.
-     - 2 mV in the budget; the model takes three-sigma ratio errors with the worst signs.
-     - model bench and agreement (not built yet, on the pending list).
+     - The ratio line of the budget was taken as too small for a 25 fF unit of 0.83 % sigma. The kit's
+       MIM model gives sw_mm_cmim / sqrt(area in µm²) with sw_mm_cmim = 0.0047, which is 0.13 % for a
+       25 fF unit, so the 2 mV line is about six times too large and errs on the safe side.
+     - 2 mV in the budget. The model takes three-sigma ratio errors with the worst signs, each sigma
+       from the kit's mismatch coefficient and the units of the netlist.
+     - model_sndr at every corner (model bench prints each ratio's sigma); agreement.
    * - L5
      - A CMFB driving the PMOS sources starts the output common mode near 0.42 V at ss_cold, and
        frame 0 errs by 7.4 LSB.
@@ -129,7 +131,7 @@ Second review
        through phi1 of cycle 0. The result depends on logic delay against the clock generator.
      - A phi1-transparent latch followed by a latch open while phi1 is low, a flip-flop on the falling
        edge of phi1. The bench changes the input at the falling clock edge of cycle 0.
-     - v1_hold row at every corner; agreement once the model exists.
+     - v1_hold row at every corner; agreement at every corner.
 
 Third review
 ------------
@@ -178,3 +180,139 @@ Third review
        failing rows into CI.
      - The crossing corners live in benches/crossings.toml, which `make crossings` runs outside CI.
      - `make crossings`, recorded in doc/crossings.rst.
+
+Fourth review
+-------------
+
+Three readings of the landed converter, each with small runs of its own, after every row of the
+specification was met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - The model added a fixed 30 mV to every comparator trip, three sigma of the limit, where the
+       comparator's own offset at the model's corner belongs. The fixed term sets most of the mismatch
+       loss at ss_cold.
+     - The model bench runs the comparator deck with fixed-seed mismatch at its own corner and takes
+       three sigma of the simulated offset, which it prints.
+     - model_sndr and model_sndr_stretch at every corner.
+   * - U2
+     - The thresholds came from a ladder across the supply, so they scaled with VDD and sat 80 mV from
+       V1's common mode at 1.62 V, about 45 mV of trip shift at ss_cold. At ss_cold with passives low the
+       stage-1 threshold error reached 68 mV against the 67 mV that stage 2 tolerates.
+     - The per-column ladder is gone. The reference bank holds a ladder across the buffered REFP and
+       REFN, centred on VCM, so the thresholds follow the reference in size and common mode.
+     - The model's trip errors at every corner, model_sndr_stretch, and ``make crossings``.
+   * - U3
+     - REFP gives 140 to 217 fC a phi2, depending on the decisions and the input, from an ideal source.
+       A row of columns shares that line, so a bright band pulls the reference of every column.
+     - A reference bank shared by 64 columns, with its lines as kit metal and a bench of one transistor
+       victim column against the charge of the 63 others.
+     - bank_pm (refbank_ac), band_shift and bank_startup (bank) at every corner, and convert on the bank.
+   * - U4
+     - The input pair's p+ guard ring and the bias resistors' guard rings reached VSS only through the
+       substrate, which lvs cannot see.
+     - Metal all round each ring, strapped to VSS.
+     - drc and lvs of int1_core, and every row on its extraction.
+   * - U5
+     - The drawn core cannot tile: its pins lie inside it, 32 % of its box is empty, and the loop-break
+       pairs are joined only in spice/int1.spice.
+     - The whole column drawn at one pitch, with rails through every leaf and the joins drawn.
+     - Open. It follows the third stage, when the circuits of the column stand.
+
+Minor:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - U6
+     - The noise estimate divided the whole phase-2 output noise by a1, while only the part that Cf1
+       keeps carries into the next sample.
+     - The model refers the noise through the charge that Cf1 keeps from one cycle to the next.
+     - A seeded transient noise run against the estimate, recorded in doc/noise.rst; model_sndr.
+   * - U7
+     - Agreement compared eight DC codes that hardly depend on the parameters, and the transistor codes
+       at tt were 0.5 % low against the model with no mechanism in the model.
+     - convert also counts the per-cycle decisions that differ between transistors and model, and a block
+       deck measures the stage-1 charge of the input path against the DAC path on the extracted core for
+       the model.
+     - agreement at every corner, with decision_mismatches printed beside it.
+   * - U8
+     - The ideal bench printed equation_mismatches without a row, and the script's sine and the model's
+       differed by half a cycle.
+     - The row ideal_equation holds the mismatches at 0, and both sines start at the same phase.
+     - ideal_equation, ideal_sqnr (ideal bench).
+   * - U9
+     - About a third of the column's 457 µA is overhead that a bank of columns could share.
+     - The bank takes the thresholds and the reference buffers. The bias cell stays in the column.
+     - power row, with the column's supply and its share of the bank printed apart.
+
+Work beyond the specification
+-----------------------------
+
+One reading of the reference bank and third-stage plan against the landed converter, with the cascade,
+level counts, worst-sign budgets, overrange and line drop computed from the plan's own equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - A band shift of a quarter level cannot be read from integer codes, and rows at -FS and +FS draw
+       the same charge because the DAC swaps REFP and REFN with the sign of d.
+     - The victim sits at +0.72 V and is read below one level from its final stage-2 residue,
+       408 u = N + 2 (v2[17] - d2[17]), against quiet (u = 0) and busy (u = 0.9) aggressors.
+     - band_shift at every corner (bank).
+   * - V2
+     - A 0.1 mV bound on the data-dependent reference error at the far column needs 0.37 Ω of line and
+       lies below the simulator's default resolution.
+     - No row of its own. The bank bench prints the far column's reference error beside band_shift,
+       models the lines as kit metal at a 20 µm pitch and runs at a RELTOL of 1e-5.
+     - band_shift (bank), which prints far_ref_error_quiet_mv and far_ref_error_busy_mv.
+   * - V3
+     - Whether 62 dB is reachable in the high-resolution mode turned on the capacitor unit's sigma.
+     - B3 amended to the kit's figure, which the model already uses.
+     - Open. It comes with the third stage's model rows.
+   * - V4
+     - An 11-bit agreement row fails on today's 0.5 % gain of the transistor codes.
+     - A block deck for the stage-1 charge of the input path against the DAC path feeds the model.
+     - The model's input-path parameter; the high-resolution agreement row with the third stage.
+   * - V5
+     - Stage 3's power-down and wake-up at a mode change corrupt words that are flagged VALID.
+     - Stage 3 stays biased until its last decision is latched, and the first word after a wake is not
+       VALID.
+     - Open. It comes with the third stage.
+   * - V6
+     - An overranged three-stage word reaches 8224 and would wrap past 8191.
+     - The decimator saturates.
+     - Open. It comes with the third stage.
+   * - V7
+     - The new benches add about 130 core-minutes to CI.
+     - The bank bench runs a few frames. The third stage's converter runs at chosen corners in CI, the
+       others in a recorded make target.
+     - CI time, recorded in the README.
+   * - V8
+     - convert gave the bank 250 ns to start.
+     - The bank's start-up is shown on its bench, and convert releases RSTN only once the bank has
+       settled, printing how long it took.
+     - bank_startup (bank); convert's bank_settle_ns.
+   * - V9
+     - OTA2 will drive Cs3 in phi1, which the ota2 rows do not judge, and scripts/sndr.tcl rejects words
+       beyond ±512.
+     - Integrator 2's hold and settling with that load, and wider words in the scripts.
+     - Open. It comes with the third stage.

@@ -19,6 +19,7 @@ module antova_model (
     real cs1_cf1, cs2_cf2, cd2_cf2, cr2_cf2;
     real noise_uv;
     integer noise_seed;
+    real input_ratio, bank_error_mv_pc;
 
     // derived coefficients
     real leak1, gain1, leak2, gain2, residue1;
@@ -31,7 +32,7 @@ module antova_model (
     logic primed;
 
     // parameter file
-    localparam int parameter_count = 14;
+    localparam int parameter_count = 16;
     string names[parameter_count];
     real values[parameter_count];
     bit ideal[parameter_count], seen[parameter_count];
@@ -66,7 +67,8 @@ module antova_model (
 
         names = '{"ota1_gain_db", "ota2_gain_db", "int1_settle_ns", "int1_window_ns",
                   "comp1_upper_mv", "comp1_lower_mv", "comp2_upper_mv", "comp2_lower_mv",
-                  "cs1_cf1", "cs2_cf2", "cd2_cf2", "cr2_cf2", "noise_uv", "noise_seed"};
+                  "cs1_cf1", "cs2_cf2", "cd2_cf2", "cr2_cf2", "noise_uv", "noise_seed",
+                  "input_ratio", "bank_error_mv_pc"};
         for (int i = 0; i < parameter_count; i++) begin
             seen[i] = 0;
             ideal[i] = 0;
@@ -128,6 +130,8 @@ module antova_model (
         cr2_cf2        = values[11];
         noise_uv       = values[12];
         noise_seed     = $rtoi(values[13]);
+        input_ratio    = values[14];
+        bank_error_mv_pc = values[15];
 
         leak1 = hold(0) / divider(0, cs1_cf1);
         gain1 = 1.0 / divider(0, cs1_cf1);
@@ -165,9 +169,23 @@ module antova_model (
         d2 = 0;
     end
 
+    // Bank reference error: every column of the bank draws its dac charge from REFP in the
+    // same phi2, and the others are taken to draw as much as this one. A plate that switches
+    // to REFP moves by 0.4 V from VCM, and Cs1's by 0.4 (1 - d1 u) from its input sample.
+    localparam real cs1_pf = 0.2, cd2_pf = 0.075, cr2_pf = 0.05;
+    localparam int bank_columns = 64;
+
+    function automatic real reference_scale(integer dac1, integer dac2, real sample);
+        real charge_pc;
+        charge_pc = 0.0;
+        if (dac1 != 0) charge_pc += 0.4 * (cs1_pf * (1.0 - dac1 * sample) + cd2_pf);
+        if (dac2 != 0) charge_pc += 0.4 * cr2_pf;
+        return 1.0 - bank_error_mv_pc * bank_columns * charge_pc / 800.0;
+    endfunction
+
     // phi2: stage 2 takes V1 as held in phi1, then both integrate with the latched decisions
     always @(negedge clk) begin
-        real sample, error1, settled1;
+        real sample, error1, settled1, reference, level1, level2;
         integer dac1, dac2;
 
         v1_held = v1;
@@ -176,12 +194,17 @@ module antova_model (
 
         sample = u;
         if (noise_uv != 0.0) sample = u + noise_uv * 1e-6 / 0.8 * gaussian();
-        settled1 = leak1 * v1 + gain1 * cs1_cf1 / 0.5 * sample - gain1 * cs1_cf1 / 0.5 * dac1;
+        reference = reference_scale(dac1, dac2, u);
+        level1 = reference * dac1;
+        level2 = reference * dac2;
+
+        // the input path has its own gain against the dac path (int1_paths)
+        settled1 = leak1 * v1 + gain1 * cs1_cf1 / 0.5 * input_ratio * sample - gain1 * cs1_cf1 / 0.5 * level1;
         v1 = rst1 ? 0.0 : settled1 - residue1 * (settled1 - v1);
 
         // Cd2 against Cs2 sets how exactly the stage-1 level is removed from V1
-        error1 = v1_held - cd2_cf2 / cs2_cf2 * 2.0 * dac1;
-        v2 = rst2 ? 0.0 : leak2 * v2 + gain2 * cs2_cf2 * error1 - gain2 * cr2_cf2 * 2.0 * dac2;
+        error1 = v1_held - cd2_cf2 / cs2_cf2 * 2.0 * level1;
+        v2 = rst2 ? 0.0 : leak2 * v2 + gain2 * cs2_cf2 * error1 - gain2 * cr2_cf2 * 2.0 * level2;
     end
 
     // comparators latch at the end of phi2

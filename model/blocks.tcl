@@ -15,6 +15,14 @@ namespace eval blocks {
 
     # relative sigma of each capacitor ratio from the kit's mismatch model
     variable sigma [dict create]
+
+    # figures that explain a parameter, printed by the benches
+    variable figures [dict create]
+
+    # Five seeds give 20 comparator samples in about three minutes at tt on one thread, which
+    # keeps the model bench near ten minutes a corner. Sigma from 20 samples has a standard
+    # error of about 16 %.
+    variable seeds {1 2 3 4 5}
 }
 
 proc blocks::setup {} {
@@ -59,15 +67,16 @@ proc blocks::circuit {path} {
 
 # Each deck gets the corner's header and cells, and its log decides: any error line or
 # missing measure stops the bench.
-proc blocks::simulate {name title body} {
+proc blocks::simulate {name title body {corner ""}} {
     variable dir
     variable header
     variable netlist
+    if {$corner eq ""} { set corner $header }
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set channel [open $deck w]
     puts $channel "* $title"
-    puts $channel ".include $header"
+    puts $channel ".include $corner"
     puts $channel ".include $netlist"
     puts $channel $body
     puts $channel ".end"
@@ -129,16 +138,31 @@ proc blocks::ota1 {} {
     set body [string map [list $include $loop] [circuit benches/ota1_ac.sp]]
     if {[string first $loop $body] < 0} { error "ota1: benches/ota1_ac.sp no longer includes its loop" }
     # .noise needs the default sparse solver, which the header keeps
-    set noise "noise v(outp,outn) vpp dec 10 10k 10g\nlet output_noise_uv = onoise_total * 1e6\nprint output_noise_uv"
+    # the probes read the voltage across each Cs1 and draw no current
+    set probes "ecsp csp 0 topp botp 1\necsn csn 0 topn botn 1"
+    set noise [join {
+        "noise v(outp,outn) vpp dec 10 10k 10g"
+        "let output_noise_uv = onoise_total * 1e6"
+        "print output_noise_uv"
+        "noise v(csp,csn) vpp dec 10 10k 10g"
+        "let cs1_noise_uv = onoise_total * 1e6"
+        "print cs1_noise_uv"
+    } \n]
     set text [simulate ota1 "integrator-1 core, gain and phase-2 noise" \
-        "$body\n[string map [list NOISE $noise] [gain_control]]"]
-    return [list [measure $text ota1 dc_gain_db] [measure $text ota1 output_noise_uv]]
+        "$body\n$probes\n[string map [list NOISE $noise] [gain_control]]"]
+    return [list [measure $text ota1 dc_gain_db] [measure $text ota1 output_noise_uv] [measure $text ota1 cs1_noise_uv]]
 }
 
 proc blocks::ota2 {} {
     set text [simulate ota2 "ota2 with cmfb2, gain" \
         "[circuit benches/ota2_ac.sp]\n[string map [list NOISE {}] [gain_control]]"]
     return [measure $text ota2 dc_gain_db]
+}
+
+# stage-1 charge of the input path against the DAC path, on the core with its switches
+proc blocks::int1_paths {} {
+    set text [simulate int1_paths "integrator-1 input path against dac path" [circuit benches/int1_paths.sp]\n[control_of benches/int1_paths.sp]]
+    return [measure $text int1_paths input_ratio]
 }
 
 proc blocks::int1_settling {} {
@@ -155,10 +179,12 @@ proc blocks::control_of {path} {
     return [join [concat [lrange $lines $start $end-1] [list quit .endc]] \n]
 }
 
-# Trip points of both quantizers on one ladder, as in the core, found by a coarse ramp and
-# a fine ramp as in comp_offset. The lower comparators are reached by reversing the ramp.
-# Each trip error is the trip's distance beyond the nominal 0.2 V, ladder scaling included.
-proc blocks::comparators {side} {
+# Trip points of both quantizers on one pair of thresholds, as in the core, found by a coarse
+# ramp and a fine ramp as in comp_offset. The lower comparators are reached by reversing the
+# ramp, on the reference bank's thresholds. Each trip error is the trip's distance beyond 0.2 V.
+# A mismatch sample passes its nominal trip errors as centre, and its ramps then cover
+# +-64 mV around them, with 0.25 mV steps in the fine pass, which halves its time.
+proc blocks::comparators {side {corner ""} {tag ""} {centre ""}} {
     if {$side eq "upper"} {
         set polarity 1
         set output p
@@ -166,18 +192,50 @@ proc blocks::comparators {side} {
         set polarity -1
         set output n
     }
-    set body [string map [list POLARITY $polarity OUTPUT $output] {
+    set thresholds ".include \$ROOT/benches/bank.inc"
+    set nominal {0.2}
+    set measured {0.2}
+    if {$centre eq ""} {
+        set span 0.124
+        set coarse 62
+        set fine 110
+        set resolution 0.1m
+        set low1 "{thnom - $span}"
+        set low2 $low1
+        set control_low1 "thnom - $span"
+        set control_low2 $control_low1
+    } else {
+        lassign $centre error1 error2
+        set span 0.064
+        set coarse 32
+        set fine 44
+        set resolution 0.25m
+        set low1 [format %.6f [expr {0.2 + $error1 / 1000.0 - $span}]]
+        set low2 [format %.6f [expr {0.2 + $error2 / 1000.0 - $span}]]
+        set control_low1 $low1
+        set control_low2 $low2
+    }
+
+    # coarse ramp from 160 ns, fine ramp from 410 ns, one decision every 50 ns
+    set coarse_stop [expr {160 + 50 * $coarse}]
+    set fine_stop [expr {410 + 50 * $fine}]
+    set body [string map [list POLARITY $polarity OUTPUT $output THRESHOLDS $thresholds \
+        CENTRE $nominal MEASURED $measured LOW1 $low1 LOW2 $low2 CONTROL1 $control_low1 \
+        CONTROL2 $control_low2 COARSE_STEPS $coarse FINE_STEPS $fine RESOLUTION $resolution \
+        COARSE_LAST [expr {$coarse_stop - 240}]n COARSE_END [expr {$coarse_stop + 10}]n \
+        COARSE_STOP [expr {$coarse_stop + 40}]n FINE_END [expr {$fine_stop + 10}]n \
+        FINE_STOP [expr {$fine_stop + 20}]n] {
 .include $ROOT/spice/quant.spice
 
 .param vcm = 0.8
 .param period = 50n
 .param tfirst = 10n
-.param thnom = {0.2 * vdd / 1.8}
+.param thnom = CENTRE
 .param warm = 3
-.param xlo1 = {thnom - 0.124}
-.param xlo2 = {thnom - 0.124}
+.param xlo1 = LOW1
+.param xlo2 = LOW2
 .param xstep = 4m
-.param steps = 62
+.param steps = COARSE_STEPS
 .param tstart = {tfirst + warm*period}
 .param tstop = {tstart + steps*period}
 
@@ -202,7 +260,7 @@ cload2n v2n 0 110f
 vclock clksrc 0 pulse(0 {vdd} {tfirst - 0.25n} 0.5n 0.5n {period/2 - 0.5n} {period})
 rclock clksrc ckc 100
 
-xladder thh thl vdd 0 ladder
+THRESHOLDS
 xquant1 v1p v1n thh thl ckc d1p d1n vdd 0 quant
 xquant2 v2p v2n thh thl ckc d2p d2n vdd 0 quant
 cd1p d1p 0 30f
@@ -215,21 +273,21 @@ set num_threads=1
 save v(d1OUTPUT) v(d2OUTPUT) v(thh) v(thl) v(vdd)
 
 * coarse pass, 4 mV a cycle
-tran 0.2n 3.3u
+tran 0.2n COARSE_STOP
 meas tran supply find v(vdd) at=1n
-let thnom = 0.2 * supply / 1.8
+let thnom = MEASURED
 let high1 = v(d1OUTPUT) / supply
 let high2 = v(d2OUTPUT) / supply
 meas tran first1 avg high1 from=170n to=420n
-meas tran last1 avg high1 from=3020n to=3270n
-meas tran count1 integ high1 from=170n to=3270n
+meas tran last1 avg high1 from=COARSE_LAST to=COARSE_END
+meas tran count1 integ high1 from=170n to=COARSE_END
 meas tran first2 avg high2 from=170n to=420n
-meas tran last2 avg high2 from=3020n to=3270n
-meas tran count2 integ high2 from=170n to=3270n
-let coarse1 = 62 - floor(count1 / 50n + 0.5)
-let coarse2 = 62 - floor(count2 / 50n + 0.5)
-let fine1 = thnom - 0.124 + (coarse1 - 1) * 4m - 5.5m
-let fine2 = thnom - 0.124 + (coarse2 - 1) * 4m - 5.5m
+meas tran last2 avg high2 from=COARSE_LAST to=COARSE_END
+meas tran count2 integ high2 from=170n to=COARSE_END
+let coarse1 = COARSE_STEPS - floor(count1 / 50n + 0.5)
+let coarse2 = COARSE_STEPS - floor(count2 / 50n + 0.5)
+let fine1 = CONTROL1 + (coarse1 - 1) * 4m - 5.5m
+let fine2 = CONTROL2 + (coarse2 - 1) * 4m - 5.5m
 set supply = "$&supply"
 set fine1 = "$&fine1"
 set fine2 = "$&fine2"
@@ -238,36 +296,131 @@ set last1 = "$&last1"
 set first2 = "$&first2"
 set last2 = "$&last2"
 
-* fine pass, 0.1 mV a cycle after eight cycles for the ladder taps to settle
+* fine pass over 11 mV after eight cycles for the threshold taps to settle
 alterparam warm = 8
 alterparam xlo1 = $fine1
 alterparam xlo2 = $fine2
-alterparam xstep = 0.1m
-alterparam steps = 110
+alterparam xstep = RESOLUTION
+alterparam steps = FINE_STEPS
 reset
-tran 0.2n 5.93u
+tran 0.2n FINE_STOP
 let high1 = v(d1OUTPUT) / $supply
 let high2 = v(d2OUTPUT) / $supply
-meas tran fine_high1 integ high1 from=420n to=5920n
-meas tran fine_high2 integ high2 from=420n to=5920n
-let count1 = 110 - floor(fine_high1 / 50n + 0.5)
-let count2 = 110 - floor(fine_high2 / 50n + 0.5)
-let trip1 = $fine1 + (count1 - 0.5) * 0.1m
-let trip2 = $fine2 + (count2 - 0.5) * 0.1m
+meas tran fine_high1 integ high1 from=420n to=FINE_END
+meas tran fine_high2 integ high2 from=420n to=FINE_END
+let count1 = FINE_STEPS - floor(fine_high1 / 50n + 0.5)
+let count2 = FINE_STEPS - floor(fine_high2 / 50n + 0.5)
+let trip1 = $fine1 + (count1 - 0.5) * RESOLUTION
+let trip2 = $fine2 + (count2 - 0.5) * RESOLUTION
 
 * a trip outside either ramp gives no value
-if $first1 < 0.5 & $last1 > 0.5 & count1 > 0 & count1 < 110
+if $first1 < 0.5 & $last1 > 0.5 & count1 > 0 & count1 < FINE_STEPS
   let trip1_error_mv = (trip1 - 0.2) * 1000
   print trip1_error_mv
 end
-if $first2 < 0.5 & $last2 > 0.5 & count2 > 0 & count2 < 110
+if $first2 < 0.5 & $last2 > 0.5 & count2 > 0 & count2 < FINE_STEPS
   let trip2_error_mv = (trip2 - 0.2) * 1000
   print trip2_error_mv
 end
 quit
 .endc}]
-    set text [simulate comp_$side "quantizer trip points, $side comparators" [string map [list {$ROOT} $blocks::root] $body]]
-    return [list [measure $text comp_$side trip1_error_mv] [measure $text comp_$side trip2_error_mv]]
+    set name comp_$side$tag
+    set text [simulate $name "quantizer trip points, $side comparators" [string map [list {$ROOT} $blocks::root] $body] $corner]
+    return [list [measure $text $name trip1_error_mv] [measure $text $name trip2_error_mv]]
+}
+
+# Reference error of the bank against the charge that its columns draw in one phi2: the bank
+# on its bench references, first quiet for ten cycles and then switching a load of about
+# 15 pF a side between VCM in phi1 and REFP or REFN in phi2, which is what 64 busy columns
+# draw. Both ends of the load's swing are read at the end of phi2, with the charge from a
+# sense source in series with the REFP load. RELTOL is tightened because the error is a few mV
+# on 0.8 V.
+proc blocks::bank_error {} {
+    set load ""
+    foreach side {p n} line {refp refn} {
+        append load "vsense$side $line sense$side 0\n"
+        append load "xs2n$side sense$side p2 plate$side 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58\n"
+        append load "xs2p$side sense$side p2b plate$side vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58\n"
+        append load "xs1n$side vcm p1 plate$side 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58\n"
+        append load "xs1p$side vcm p1b plate$side vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58\n"
+        for {set unit 1} {$unit <= 8} {incr unit} {
+            append load "xc$side$unit plate$side 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30\n"
+        }
+    }
+    set body [string map [list LOAD $load] {
+.include $ROOT/benches/bank.inc
+vsup vdd 0 {vdd}
+
+* phases from cycle 10 on: phi1 from 2 to 25.5 ns and phi2 from 27.5 to 49.5 ns of each cycle,
+* with phi1 held on while the bank is quiet
+vp1 p1_source 0 pulse({vdd} 0 525.5n 0.2n 0.2n 23.8n 50n)
+vp1b p1b_source 0 pulse(0 {vdd} 525.5n 0.2n 0.2n 23.8n 50n)
+vp2 p2_source 0 pulse(0 {vdd} 527.5n 0.2n 0.2n 21.8n 50n)
+vp2b p2b_source 0 pulse({vdd} 0 527.5n 0.2n 0.2n 21.8n 50n)
+rp1 p1_source p1 100
+rp1b p1b_source p1b 100
+rp2 p2_source p2 100
+rp2b p2b_source p2b 100
+
+LOAD
+.options reltol=1e-5
+.save v(refp) v(refn) i(vsensep)
+
+.control
+set num_threads=1
+tran 0.1n 1000n
+let reference = v(refp) - v(refn)
+meas tran quiet find reference at=499.3n
+meas tran busy find reference at=999.3n
+meas tran charge integ i(vsensep) from=977.5n to=999.5n
+let bank_charge_pc = charge * 1e12
+let bank_error_mv_pc = (quiet - busy) * 1000 / bank_charge_pc
+let bank_quiet_mv = quiet * 1000
+let bank_busy_mv = busy * 1000
+print bank_quiet_mv bank_busy_mv bank_charge_pc
+print bank_error_mv_pc
+quit
+.endc}]
+    set text [simulate bank_error "reference bank under a charge load" [string map [list {$ROOT} $blocks::root] $body]]
+    return [list [measure $text bank_error bank_error_mv_pc] [measure $text bank_error bank_charge_pc] \
+        [measure $text bank_error bank_quiet_mv] [measure $text bank_error bank_busy_mv]]
+}
+
+# A mismatch sample's header is its corner's with mismatch switched on and its own seed.
+proc blocks::sample_header {seed} {
+    variable dir
+    variable header
+    set text [read_text $header]
+    set count 0
+    incr count [regsub -line {^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$} $text {.param MC_MM_SWITCH=1} text]
+    incr count [regsub -line {^\.option\s+seed\s*=\s*\d+\s*$} $text ".option seed=$seed" text]
+    if {$count != 2} { error "comparator offset: $header has no MC_MM_SWITCH=0 or no seed line" }
+    set path [file join $dir header_seed$seed.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Offset of every comparator of both decks in each seed, against the same comparator's
+# nominal trip at this corner. The four comparators are the same cell, so their offsets are
+# pooled into one sigma.
+proc blocks::comparator_offsets {nominal} {
+    variable seeds
+    set offsets [list]
+    foreach seed $seeds {
+        set corner [sample_header $seed]
+        set trips [concat [comparators upper $corner _seed$seed [lrange $nominal 0 1]] \
+            [comparators lower $corner _seed$seed [lrange $nominal 2 3]]]
+        foreach trip $trips reference $nominal {
+            lappend offsets [expr {$trip - $reference}]
+        }
+    }
+    set count [llength $offsets]
+    set mean [expr {[tcl::mathop::+ {*}$offsets] / $count}]
+    set sum 0.0
+    foreach offset $offsets { set sum [expr {$sum + pow($offset - $mean, 2)}] }
+    return [list [expr {sqrt($sum / ($count - 1))}] $count $mean]
 }
 
 # the corner's MIM capacitance per um2 and its edge growth, from the header's parameter file
@@ -395,10 +548,12 @@ proc blocks::int2_ratios {} {
 
 # every parameter of the model at this corner, without mismatch
 proc blocks::parameters {} {
+    variable netlist
     variable int1_window_ns
     variable boltzmann
     variable temp
-    lassign [ota1] ota1_gain ota1_noise_uv
+    variable figures
+    lassign [ota1] ota1_gain output_noise_uv cs1_noise_uv
     set ota2_gain [ota2]
     set settle [int1_settling]
     lassign [comparators upper] comp1_upper comp2_upper
@@ -406,10 +561,30 @@ proc blocks::parameters {} {
     lassign [int1_ratio] cs1_cf1 cs1
     lassign [int2_ratios] cs2_cf2 cd2_cf2 cr2_cf2
 
-    # Input-referred noise of one sample, an estimate: kT/C of Cs1 on both sides in phi1, and
-    # the phase-2 output noise of the integrator network from .noise referred back through a1.
+    set input_ratio [int1_paths]
+
+    # the bank's reference error enters once the bench's cells hold the bank
+    set bank_error 0
+    if {[regexp -nocase -line {^\.subckt\s+refbank\s} [read_text $netlist]]} {
+        lassign [bank_error] bank_error charge quiet busy
+        dict set figures bank_charge_pc [format %.3f $charge]
+        dict set figures bank_quiet_mv [format %.3f $quiet]
+        dict set figures bank_busy_mv [format %.3f $busy]
+    }
+
+    # Input-referred noise of one sample, an estimate. Cs1 samples kT/C on both sides in phi1.
+    # The virtual-ground node holds its charge through phi2, so when the top-plate switch opens
+    # Cf1 keeps q = -Cs1 (vtop - vbottom) of the phase-2 noise; the rest of the output noise
+    # leaves with the phase. The input enters as Cs1 u, so
+    #     un^2 = 2 k T / Cs1 + vcs^2
+    # with vcs the differential noise across Cs1 in the phase-2 network (.noise, 10 kHz to 10 GHz).
     set ktc [expr {2 * $boltzmann * ($temp + 273.15) / $cs1}]
-    set noise [expr {sqrt($ktc + pow($ota1_noise_uv * 1e-6 / $cs1_cf1, 2)) * 1e6}]
+    set noise [expr {sqrt($ktc + pow($cs1_noise_uv * 1e-6, 2)) * 1e6}]
+    dict set figures noise_ktc_uv [format %.2f [expr {sqrt($ktc) * 1e6}]]
+    dict set figures noise_phase2_output_uv [format %.2f $output_noise_uv]
+    dict set figures noise_phase2_cs1_uv [format %.2f $cs1_noise_uv]
+    dict set figures noise_output_referral_uv \
+        [format %.2f [expr {sqrt($ktc + pow($output_noise_uv * 1e-6 / $cs1_cf1, 2)) * 1e6}]]
 
     return [dict create \
         ota1_gain_db [format %.3f $ota1_gain] \
@@ -421,9 +596,11 @@ proc blocks::parameters {} {
         comp2_upper_mv [format %.2f $comp2_upper] \
         comp2_lower_mv [format %.2f $comp2_lower] \
         cs1_cf1 [format %.6f $cs1_cf1] \
+        input_ratio [format %.6f $input_ratio] \
         cs2_cf2 [format %.6f $cs2_cf2] \
         cd2_cf2 [format %.6f $cd2_cf2] \
         cr2_cf2 [format %.6f $cr2_cf2] \
         noise_uv [format %.2f $noise] \
-        noise_seed 1]
+        noise_seed 1 \
+        bank_error_mv_pc [format %.5f $bank_error]]
 }

@@ -6,6 +6,7 @@ namespace eval model {
         ota1_gain_db ota2_gain_db int1_settle_ns int1_window_ns
         comp1_upper_mv comp1_lower_mv comp2_upper_mv comp2_lower_mv
         cs1_cf1 cs2_cf2 cd2_cf2 cr2_cf2 noise_uv noise_seed
+        input_ratio bank_error_mv_pc
     }
 }
 
@@ -18,10 +19,17 @@ proc model::compile {dir} {
     return $vvp
 }
 
-# stimulus is either {dc PATH} or {sine DBFS BIN FRAMES}
-proc model::run {vvp params words stimulus} {
+# stimulus is either {dc PATH} or {sine DBFS BIN FRAMES}; a dc run can also write its
+# per-cycle decisions
+proc model::run {vvp params words stimulus {decisions ""}} {
     switch [lindex $stimulus 0] {
-        dc { set plusargs [list +dc=[lindex $stimulus 1]] }
+        dc {
+            set plusargs [list +dc=[lindex $stimulus 1]]
+            if {$decisions ne ""} {
+                file delete $decisions
+                lappend plusargs +decisions=$decisions
+            }
+        }
         sine {
             lassign $stimulus - dbfs bin frames
             set plusargs [list +sine_dbfs=$dbfs +sine_bin=$bin +frames=$frames]
@@ -36,7 +44,35 @@ proc model::run {vvp params words stimulus} {
     if {![file exists $words]} {
         error "model: the model run wrote no words: $output"
     }
+    if {$decisions ne "" && ![file exists $decisions]} {
+        error "model: the model run wrote no decisions: $output"
+    }
     return $words
+}
+
+# frame number -> {d1[1..16] d2[2..17]}
+proc model::read_decisions {path} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![regexp {^frames\s+(\d+)$} [lindex $lines 0] -> count]} {
+        error "model: $path does not start with a line 'frames N'"
+    }
+    set result [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 33} {
+            error "model: $path holds a line of [llength $fields] fields: $line"
+        }
+        foreach field $fields {
+            if {![string is integer -strict $field]} { error "model: $path holds $field in: $line" }
+        }
+        dict set result [lindex $fields 0] [list [lrange $fields 1 16] [lrange $fields 17 32]]
+    }
+    if {[dict size $result] != $count} {
+        error "model: $path holds [dict size $result] frames of $count"
+    }
+    return $result
 }
 
 proc model::read_params {path} {

@@ -71,6 +71,14 @@ proc cascade::volts {code} {
     return [expr {double($code) * $vref / $levels}]
 }
 
+# The word and the final stage-2 residue together read the input below one level, because
+# 408 u = N + 2 (v2[17] - d2[17]) holds exactly for a held input. v2 is in volts of V2, whose
+# 0.4 V step is one unit.
+proc cascade::fine_level {code v2 d2} {
+    if {$d2 ni {-1 0 1}} { error "cascade: d2 must be -1, 0 or +1, not $d2" }
+    return [expr {$code + 2 * ($v2 / 0.4 - $d2)}]
+}
+
 proc cascade::error_lsb9 {vin code} {
     variable lsb9
     return [expr {([volts $code] - $vin) / $lsb9}]

@@ -1,6 +1,6 @@
 * antova analog core: clock generator, bias, two integrators, two quantizers
 
-.subckt core INP INN REFP REFN VCM IBIAS CLK RST1 RST2 MASK1 MASK2
+.subckt core INP INN REFP REFN VCM THH THL IBIAS CLK RST1 RST2 MASK1 MASK2
 + D1P D1N D2P D2N V1P V1N V2P V2N VDD VSS
 
 xclock CLK RST1 RST2 MASK1 MASK2 p1 p1b p2 p2b p1e p1eb p2e p2eb ckc
@@ -14,10 +14,9 @@ xstage1 INP INN REFP REFN VCM vcmi ib1 D1P D1N m1 m1b r1 r1b
 xstage2 V1P V1N REFP REFN VCM vcmi ib2 D1P D1N m1 m1b D2P D2N m2 m2b r2 r2b
 + p1 p1b p2 p2b p1e p1eb p2e p2eb V2P V2N VDD VSS int2
 
-* one ladder serves both quantizers
-xladder thh thl VDD VSS ladder
-xquant1 V1P V1N thh thl ckc D1P D1N VDD VSS quant
-xquant2 V2P V2N thh thl ckc D2P D2N VDD VSS quant
+* both quantizers decide on the bank's thresholds
+xquant1 V1P V1N THH THL ckc D1P D1N VDD VSS quant
+xquant2 V2P V2N THH THL ckc D2P D2N VDD VSS quant
 
 * estimated wire loads between the blocks
 cwire_d1p D1P VSS 10f
@@ -44,9 +43,9 @@ cwire_vcmi vcmi VSS 10f
 .ends
 
 * core with the sequencer and decimator
-.subckt antova INP INN REFP REFN VCM IBIAS CLK RSTN D1P D1N D2P D2N V1P V1N V2P V2N
+.subckt antova INP INN REFP REFN VCM THH THL IBIAS CLK RSTN D1P D1N D2P D2N V1P V1N V2P V2N
 + VALID CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
-xcore INP INN REFP REFN VCM IBIAS CLK rst1 rst2 mask1 mask2
+xcore INP INN REFP REFN VCM THH THL IBIAS CLK rst1 rst2 mask1 mask2
 + D1P D1N D2P D2N V1P V1N V2P V2N VDD VSS core
 xlogic RSTN CLK D1P D1N D2P D2N rst1 rst2 mask1 mask2
 + VALID CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS antova_logic

@@ -1,4 +1,4 @@
-* three-level quantizer: two strongarm comparators on one pair of ladder taps
+* three-level quantizer: two strongarm comparators on the bank's threshold pair
 
 .subckt quant VP VN THH THL CKC DP DN VDD VSS
 

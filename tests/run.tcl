@@ -192,6 +192,77 @@ check "decimator words against the design equation" {
     list $words $failures
 } {201 0}
 
+# real-number model with ideal blocks against the design equation
+source [file join $root model model.tcl]
+source [file join $root model blocks.tcl]
+set model_dir [file join $root build tests model]
+file mkdir $model_dir
+set model_image ""
+proc model_words {params stimulus {decisions ""}} {
+    global model_dir model_image root
+    if {$model_image eq ""} { set model_image [model::compile $model_dir] }
+    if {[file exists $params]} {
+        set path $params
+    } else {
+        set ideal [model::read_params [file join $root model ideal.params]]
+        set path [model::write_params [file join $model_dir trial.params] [dict merge $ideal $params]]
+    }
+    sndr::read_words [model::run $model_image $path [file join $model_dir trial.words] $stimulus $decisions]
+}
+proc dc_inputs {values} {
+    global model_dir
+    set path [file join $model_dir inputs.u]
+    set channel [open $path w]
+    foreach u $values { puts $channel $u }
+    close $channel
+    return $path
+}
+check "model sine samples where the design equation does" {
+    set words [model_words [file join $root model ideal.params] [list sine -1 13 64]]
+    expr {$words eq [cascade::sine_words -1 13 64] ? "same" : "differs"}
+} same
+check "model decisions of dc frames against the design equation" {
+    set values {0.9 -0.6425 0.129}
+    set path [file join $model_dir trial.decisions]
+    model_words [file join $root model ideal.params] [list dc [dc_inputs $values]] $path
+    set decisions [model::read_decisions $path]
+    set result [list]
+    foreach u $values frame {1 2 3} {
+        lassign [cascade::modulate $u] d1 d2
+        lappend result [expr {[dict get $decisions $frame] eq [list $d1 [lrange $d2 1 end]]}]
+    }
+    set result
+} {1 1 1}
+check "garbled decisions file" {
+    model::read_decisions $cases/garbled.decisions
+} "error: *holds x in*"
+check "weak input path lowers the code" {
+    list [model_words {} [list dc [dc_inputs 0.9]]] [model_words {input_ratio 0.99} [list dc [dc_inputs 0.9]]]
+} {368 363}
+check "bank reference error raises the code" {
+    set low [model_words {bank_error_mv_pc 5} [list dc [dc_inputs 0.9]]]
+    expr {$low > 368 ? "raised" : "not raised: $low"}
+} raised
+check "parameter file without the input path" {
+    set ideal [model::read_params [file join $root model ideal.params]]
+    model::write_params [file join $model_dir short.params] [dict remove $ideal input_ratio]
+} "error: *input_ratio has no value"
+
+# mismatch sample header
+check "mismatch sample header" {
+    set blocks::dir $model_dir
+    set blocks::header $cases/corner.header
+    set channel [open [blocks::sample_header 7]]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^\.param MC_MM_SWITCH=1$} $text] [regexp -line {^\.option seed=7$} $text] \
+        [regexp -line {^\.param vdd=1\.8$} $text]
+} {1 1 1}
+check "corner header without the mismatch switch" {
+    set blocks::header $cases/no_switch.header
+    blocks::sample_header 7
+} "error: *no MC_MM_SWITCH=0*"
+
 # leaf schematics and integrator netlists equal what their device lists generate
 set draft [file join $root scripts draft]
 set scratch [file join $root build tests draft]
@@ -199,7 +270,7 @@ file mkdir $scratch
 proc same {generated committed} {
     expr {[exec cat $generated] eq [exec cat $committed] ? "same" : "differs"}
 }
-foreach cell {int1_core ota2 cmfb2 bias clkgen ladder strongarm dac_tg} {
+foreach cell {int1_core ota2 cmfb2 bias clkgen strongarm dac_tg refbank} {
     check "$cell schematic from its device list" {
         exec tclsh $draft/leaf.tcl $draft/$cell.tcl $scratch/$cell.sch $scratch/$cell.sym
         list [same $scratch/$cell.sch $root/cells/$cell.sch] [same $scratch/$cell.sym $root/cells/$cell.sym]
@@ -211,6 +282,92 @@ foreach stage {int1 int2} {
         same $scratch/$stage.spice $root/spice/$stage.spice
     } same
 }
+
+# reference bank bench measurements
+source [file join $root benches deck.tcl]
+proc trace_file {name rows} {
+    set path [file join [pwd] build tests $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    foreach row $rows { puts $channel $row }
+    close $channel
+    return $path
+}
+check "settle time of a known step" {
+    set rows [list]
+    for {set i 0} {$i <= 100} {incr i} {
+        set t [expr {$i * 1e-8}]
+        set v [expr {$i < 40 ? 0.5 : 1.2}]
+        lappend rows [list $t $v $t 0.4]
+    }
+    near [deck::settle_time [trace_file settle.txt $rows] 2 1e-6 1e-3] 3.9e-7 1e-12
+} ok
+check "settle time takes the later of two traces, in both orders" {
+    set first [list]
+    set second [list]
+    for {set i 0} {$i <= 100} {incr i} {
+        set t [expr {$i * 1e-8}]
+        set early [expr {$i < 20 ? 0.0 : 0.8}]
+        set late [expr {$i < 60 ? 0.0 : 0.8}]
+        lappend first [list $t $early $t $late]
+        lappend second [list $t $late $t $early]
+    }
+    list [near [deck::settle_time [trace_file first.txt $first] 2 1e-6 1e-3] 5.9e-7 1e-12] \
+        [near [deck::settle_time [trace_file second.txt $second] 2 1e-6 1e-3] 5.9e-7 1e-12]
+} {ok ok}
+check "settle time read once a period ignores ripple between the instants" {
+    set rows [list]
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 2.5e-9}]
+        set phase [expr {$i % 20}]
+        set v [expr {$phase == 19 || $i > 200 ? 0.8 : 0.81}]
+        if {$i < 80} { set v 0.7 }
+        lappend rows [list $t $v]
+    }
+    set path [trace_file ripple.txt $rows]
+    list [near [deck::settle_time $path 1 1e-6 1e-3 50e-9 2.5e-9] 1.975e-7 1e-12] \
+        [near [deck::settle_time $path 1 1e-6 1e-3] 5.0e-7 1e-12]
+} {ok ok}
+check "settle time of a trace within tolerance is zero" {
+    set rows [list]
+    for {set i 0} {$i <= 10} {incr i} { lappend rows [list [expr {$i * 1e-7}] [expr {0.8 + 0.0005 * ($i % 2)}]] }
+    deck::settle_time [trace_file flat.txt $rows] 1 1e-6 1e-3
+} 0.0
+check "settle time of a garbled trace fails" {
+    deck::settle_time [trace_file garbled.txt [list {0 0.8} {1e-7 x} {1e-6 0.8}]] 1 1e-6 1e-3
+} {error: *unparsed*}
+check "settle time of a truncated trace fails" {
+    deck::settle_time [trace_file short.txt [list {0 0.8} {1e-7 0.8}]] 1 1e-6 1e-3
+} {error: *ends before*}
+check "largest magnitude keeps its sign, in both orders" {
+    list [deck::largest {0.1 -0.3 0.2}] [deck::largest {0.2 -0.3 0.1}] [deck::largest {-0.1 0.3 -0.2}]
+} {-0.3 -0.3 0.3}
+check "largest of nothing fails" {
+    deck::largest {}
+} {error: *}
+check "fine level from the final residue equals 408 u for held inputs" {
+    set results [list]
+    foreach u {0.9 0.3 -0.45 0.123} {
+        lassign [cascade::modulate $u] d1 d2
+        set v1 0.0
+        set v2 0.0
+        set last 0
+        foreach d $d1 dd [lrange $d2 0 15] {
+            set v1 [expr {$v1 + $u - $last}]
+            set v2 [expr {$v2 + 1.5 * ($v1 - $d) - $dd}]
+            set last $d
+        }
+        lappend results [near [cascade::fine_level [cascade::word $d1 $d2] [expr {0.4 * $v2}] [lindex $d2 end]] [expr {408 * $u}] 1e-9]
+    }
+    set results
+} {ok ok ok ok}
+check "fine level with the residue's sign flipped misses" {
+    lassign [cascade::modulate 0.3] d1 d2
+    near [cascade::fine_level [cascade::word $d1 $d2] -0.08 0] 122.4 0.1
+} {off by *}
+check "fine level refuses a decision outside -1 .. +1" {
+    cascade::fine_level 10 0.1 2
+} {error: *}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -8,7 +8,8 @@
 # and a capacitor between the two lines holds their difference with a quarter of the area of two
 # capacitors to ground. The capacitors to ground hold the common mode of the two lines.
 # MOS capacitors, LVT so that the 0.4 to 1.2 V gates stay near or above inversion: 25 units of 4000 um2
-# for the lines and taps plus 3 for the zeros, about 0.11 mm2 (a 640 um by 175 um strip under the bank).
+# for the lines and taps plus 3 for the zeros, about 0.11 mm2 (a strip about 90 um deep across the
+# 64 columns at their 20 um pitch).
 port VRP in
 port VRN in
 port VRC in
