@@ -148,8 +148,10 @@ follows the first complete frame.
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` in a fresh clone of commit 3e653f2, which runs
-``signoff run`` on each configuration in signoff/, unless the table names another run. Rows with
+The rows of the reference bank and every converter row on it come from ``signoff sim`` runs at commit
+5553925 (the README gives the figures of every row of that commit). The other figures below come from
+one ``bash .ci/run`` in a fresh clone of commit 3e653f2, before the bank, unless the table names
+another run. Rows with
 "every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
 ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated:
 the extracted layout of the integrator-1 core with every other block from its schematic, the
@@ -247,6 +249,18 @@ schematic alone, the real-number model, or the logic in Icarus or the OpenROAD f
      - ≥ 0 ns
      - 0.850 ns (slow), 0.277 ns (fast)
      - flow, with a 5% derate
+   * - bank_pm
+     - ≥ 60°
+     - 66.38° (ff_hot) to 71.61° (ss_hot)
+     - refbank_ac, every corner, schematic
+   * - bank_startup
+     - ≤ 1000 ns
+     - 558 (ss_cold) to 750 ns (ss_hot)
+     - refbank_ac, every corner, schematic
+   * - band_shift
+     - ≤ 0.25 LSB
+     - 1.685 LSB at tt, missed
+     - bank, schematic (doc/bank.rst)
 
 The stretch row model_sndr_stretch gates nothing and is missed at ss_cold and ss_hot. At those
 corners the comparators trip 44 and 34 mV inside their nominal ±0.2 V, of which 20 mV is the
@@ -295,8 +309,9 @@ corners of supply and temperature (``make crossings``).
 Power
 -----
 
-Power is the average supply current of the converter deck over frames 1 to 8, times VDD, and
-includes the 10 µA of the bias line and the kit inverters that drive the core's controls. The
+Power is the average supply current of the converter deck over frames 1 to 8, times VDD, for the
+column (including the 10 µA of the bias line and the kit inverters that drive the core's controls)
+plus a 64th of the reference bank's supply current in the same run (convert, every corner). The
 sequencer and decimator run in d_cosim there and draw nothing.
 
 .. list-table::
@@ -304,19 +319,29 @@ sequencer and decimator run in d_cosim there and draw nothing.
 
    * - Corner
      - VDD (V)
+     - Column (mW)
+     - Bank share (mW)
      - Power (mW)
    * - tt
      - 1.80
-     - 0.823
+     - 0.805
+     - 0.037
+     - 0.842
    * - ss_cold
      - 1.62
-     - 0.704
+     - 0.690
+     - 0.032
+     - 0.722
    * - ss_hot
      - 1.62
-     - 0.723
+     - 0.711
+     - 0.032
+     - 0.743
    * - ff_hot
      - 1.98
-     - 0.963
+     - 0.939
+     - 0.042
+     - 0.981
 
 The logic adds 143 µW at the kit's typical Liberty corner (25 C, 1.8 V). That figure is OpenSTA's
 estimate with its default switching activity, not a simulation, and the flow reports it at that one

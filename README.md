@@ -19,48 +19,48 @@ Antova is one column of a column-parallel incremental ADC for a high-frame-rate 
 
 ## Results
 
-Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. doc/datasheet.rst holds the same figures as a reference manual, with power at each corner, area and plots. signoff/pending, which CI prints, is empty: every row and part of the specification is built, and every binding row is met.
+Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds one row, band_shift, which the bank misses.
+
+The figures below come from `signoff sim` runs of each bench at the corners named, at commit 5553925, from the same sources as a whole `signoff run`.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
-| function_typical | ≤ 4 LSB | 0.807 LSB | convert, tt, extracted core |
-| dc_codes | ≤ 4 LSB | 0.807 (tt), 0.753 (ss_cold), 0.502 (ss_hot), 0.753 (ff_hot) LSB | convert, every corner, extracted core |
-| startup | ≤ 4 LSB | 0.565 (tt, ss_hot), 0.690 (ss_cold), 1.945 (ff_hot) LSB | convert, every corner, extracted core |
-| power | ≤ 4.6 mW | 0.823 mW | convert, tt, extracted core |
-| agreement | ≤ 2 LSB | 1.255 (tt), 0.627 (ss_cold), 0 (ss_hot, ff_hot) LSB | convert against the model with the same run's block parameters |
-| v1_hold | ≤ 10 mV | 1.051 (tt), 0.897 (ss_cold), 0.874 (ss_hot), 1.914 (ff_hot) mV | convert, every corner, extracted core |
+| function_typical | ≤ 4 LSB | 0.753 LSB | convert, tt, extracted core, on the bank |
+| dc_codes | ≤ 4 LSB | 0.753 (tt), 0.807 (ss_cold), 0.395 (ss_hot), 0.502 (ff_hot) LSB | convert, every corner, extracted core, on the bank |
+| startup | ≤ 4 LSB | 0.565 (tt, ff_hot), 0.690 (ss_cold, ss_hot) LSB | convert, every corner, extracted core |
+| power | ≤ 4.6 mW | 0.842 mW (column 0.805, bank share 0.037) | convert, tt, extracted core |
+| agreement | ≤ 2 LSB | 0.627 (tt, ss_hot, ff_hot), 1.255 (ss_cold) LSB | convert against the model with the same run's block parameters |
+| v1_hold | ≤ 10 mV | 1.086 (tt), 1.453 (ss_cold), 1.402 (ss_hot), 1.282 (ff_hot) mV | convert, every corner, extracted core |
 | convert_words | 0 | 0 at every corner | convert, every corner, extracted core |
 | ota1_gain | ≥ 60 dB | 63.86 (ff_hot) to 69.42 dB | ota1_ac, every corner, extracted core |
-| ota1_pm | ≥ 60° | 71.77° (ff_hot) to 72.20° | ota1_ac, every corner, extracted core |
-| ota1_cm_pm | ≥ 45° | 90.93° (ff_hot) to 93.84° | ota1_ac, every corner, extracted core |
-| int1_settling | ≤ 20 ns | 13.44 (tt) to 15.65 ns (ss_cold) | int1_step, every corner, extracted core |
+| ota1_pm | ≥ 60° | 71.77° (ff_hot) to 72.21° | ota1_ac, every corner, extracted core |
+| ota1_cm_pm | ≥ 45° | 90.95° (ff_hot) to 93.86° | ota1_ac, every corner, extracted core |
+| int1_settling | ≤ 20 ns | 13.34 (tt) to 15.95 ns (ss_cold) | int1_step, every corner, extracted core |
 | ota1_pm (int1_core) | ≥ 60° | 71.51° (ff_hot) to 72.14° | int1_core_ac, tt, ss_cold, ff_hot, extracted core alone with bench bias |
 | ota2_pm | ≥ 60° | 74.93° (ff_hot) to 77.36° | ota2_ac, every corner, schematic |
 | ota2_cm_pm | ≥ 45° | 78.99° (ff_hot) to 81.15° | ota2_ac, every corner, schematic |
-| comp_offset | σ ≤ 10 mV | σ 7.78 mV | comp_offset, tt, 30 fixed-seed samples, schematic |
-| ota1_offset | σ ≤ 1 mV | σ 0.816 mV | ota1_offset, tt, 30 fixed-seed samples, extracted core |
-| ota2_offset | σ ≤ 2.4 mV | σ 2.056 mV | ota2_offset, tt, 30 fixed-seed samples, schematic |
-| clock_gap_12 | 1 to 3 ns | 1.10 (ff_hot) to 2.27 ns | clkgen_check, every corner, schematic |
-| clock_gap_21 | 1 to 3 ns | 1.12 (ff_hot) to 2.29 ns | clkgen_check, every corner, schematic |
-| reset_outside_phi1 | 0 | 0 at every corner | clkgen_check, every corner, schematic |
-| logic_words | 0 | 0 at every corner | logic_cosim, every corner, schematic with the logic in d_cosim |
-| model_sndr | ≥ 48 dB | 52.02 (tt), 50.77 (ss_cold), 50.86 (ss_hot), 51.16 (ff_hot) dB | model, every corner, model with that corner's block parameters and the three-sigma terms |
-| model_sndr_stretch | ≥ 51 dB (stretch) | missed at ss_cold (50.77 dB) and ss_hot (50.86 dB), met at tt and ff_hot | model, as above |
-| ideal_levels | 408 | 408.000 | ideal, model with ideal blocks, 4001-point DC sweep |
-| ideal_sqnr | ≤ 0.5 dB | 0.107 dB (53.081 dB against 52.974 dB) | ideal, model with ideal blocks, -1 dBFS at bin 13 of 4096 |
-| decimator_bench | 0 | 0 failures in 535 words | decimator, RTL against the model in Icarus |
-| decimator_reset | 0 | 0 unknown outputs over 387 checked edges | decimator, RTL in Icarus |
-| flow_violations | 0 | 0 | flow, OpenROAD on sky130hd |
-| flow_setup | ≥ 0 ns | 2.158 ns (slow), 4.072 ns (fast) | flow, 5% derate |
-| flow_hold | ≥ 0 ns | 0.850 ns (slow), 0.277 ns (fast) | flow, 5% derate |
+| comp_offset | σ ≤ 10 mV | σ 8.41 mV | comp_offset, tt, 30 fixed-seed samples, schematic |
+| ota1_offset | σ ≤ 1 mV | σ 0.807 mV | ota1_offset, tt, 30 fixed-seed samples, extracted core |
+| ota2_offset | σ ≤ 2.4 mV | σ 2.207 mV | ota2_offset, tt, 30 fixed-seed samples, schematic |
+| clock_gap_12, clock_gap_21 | 1 to 3 ns | 1.47, 1.48 ns at tt | clkgen_check, schematic |
+| reset_outside_phi1, logic_words | 0 | 0 at tt | clkgen_check, logic_cosim, schematic |
+| model_sndr | ≥ 48 dB | 51.97 (tt), 51.97 (ss_cold), 51.74 (ss_hot), 51.74 (ff_hot) dB | model, every corner, that corner's block parameters and three-sigma terms |
+| model_sndr_stretch | ≥ 51 dB (stretch) | met at every corner, as above | model |
+| ideal_levels | 408 | 408 | ideal, model with ideal blocks, 4001-point DC sweep |
+| ideal_sqnr | ≤ 0.5 dB | 0.041 dB | ideal, -1 dBFS at bin 13 of 4096 |
+| ideal_equation | 0 | 0 of 4001 DC words and 4096 sine words | ideal |
+| decimator_bench, decimator_reset | 0 | 0, 0 | decimator, RTL in Icarus |
+| bank_pm | ≥ 60° | 66.38° (ff_hot), 69.5 (tt), 70.3 (ss_cold), 71.61° (ss_hot) | refbank_ac, every corner, schematic |
+| bank_startup | ≤ 1000 ns | 643 (tt), 558 (ss_cold), 750 (ss_hot), 709 ns (ff_hot) | refbank_ac, every corner, schematic |
+| band_shift | ≤ 0.25 LSB | 1.685 LSB at tt, missed (pending) | bank, tt, schematic; other corners in CI |
 
-The stretch row model_sndr_stretch gates nothing. signoff prints it as missed at ss_cold and ss_hot in every run and refuses a pending row for it (a pending row under which nothing fails is itself a failure), so it is recorded here and in the datasheet rather than in signoff/pending. At those corners the comparators trip 44 and 34 mV inside their nominal ±0.2 V (20 mV of it is the ladder following the 1.62 V supply), and the three-sigma terms cost another 0.9 and 1.1 dB.
+The clock, logic and flow rows were rerun at tt only while the bank was built, because no part of them changed (the flow figures of the previous landing stand: 0 violations, setup slack 2.158 ns, hold slack 0.277 ns). The corners of clkgen_check and logic_cosim are in the CI run.
 
-The drawn core measures 23025 µm² (signoff's int1_core.area_um2, its bounding box of 116 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. Its extracted netlist holds 1646 fF of wiring capacitance. The sequencer and decimator take 3199 µm² of standard cells in a 6277 µm² core after the flow. Four planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units in place of two fails model_sndr (46.05 to 46.40 dB over the four corners), the core drawn without the via that lands CMGATE on the sink gates fails lvs, and the decimator's stage-2 weight of 1 in place of 2 fails decimator_bench (378 failures).
+The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.27 to 1.35 mA, 21 µA a column. With the thresholds on a ladder across the buffered reference, the comparators' trip errors fall to 0.45 to 1.75 mV at every corner, and the stretch row is met everywhere. band_shift is missed: 63 busy columns move up to 8.6 pC early in phi2, and at tt the far column's reference is 12.53 mV low at the end of phi2 (0.26 mV with quiet columns), so a victim at +0.72 V reads 1.685 LSB high. Three attempts and the analysis are in doc/bank.rst.
 
-The figures come from one `bash .ci/run` in a fresh clone of commit 3e653f2 with an empty HOME, which ended with exit status 0 after 32 minutes on 8 cores: "39 passed, 0 failed" for the Tcl and Icarus tests, SIGNOFF PASS for signoff/antova.toml (28 of 28 rows, 3 of 3 faults) and for signoff/int1_core.toml, and an empty pending list. CI aims at 30 minutes, and the four corners of convert (about 17 minutes each, model parameters included) set most of it. signoff's report labels every row of signoff/antova.toml "met on the schematic", while its netlist folder holds int1_core as extracted by Magic and lists only the other blocks as simulated from their netlists; the rows that contain the core were judged on its extraction. The eight codes at tt are 366, -366, 261, -262, 158, -158, 53, -52 for ±0.72, ±0.514, ±0.309 and ±0.103 V, and the start-up word at 0.41 V is 210; each word equals the design equation applied to the quantizer decisions that the decimator registered. The model converts the same inputs at tt to 368, -368, 263, -263, 158, -158, 52, -52. The fixed-seed mismatch run of convert (doc/mismatch.rst) stays within 1.542 LSB over ten seeds, and every block's shortest bench holds its rows at the crossing corners (doc/crossings.rst).
+The model now takes three sigma of the comparator offset from 20 fixed-seed samples at its own corner (11.1 to 11.5 mV of sigma), refers the thermal noise through the charge that Cf1 keeps (235 to 313 µV a sample, checked against a seeded transient noise run in doc/noise.rst, an estimate), the input path's 0.4 % lower gain against the DAC path (int1_paths, extracted core), and the bank's reference error per pC of bank charge. convert also counts the per-cycle decisions of the eight frames that differ between transistors and model: 38 to 56 of 256, mostly one decision moved by a cycle next to a threshold. comp_offset's 30 samples depend on the devices ahead of the comparator in the netlist (11.53 mV with one version of the bank, 8.41 mV with the committed one, 8.24 mV over 90 samples), so its margin is thin.
 
-The model's thermal noise is an estimate, not a transient noise simulation: a fixed-seed Gaussian added to each input sample, sized from the kT/C of Cs1 and a .noise run of the integrator network at the model bench's corner (857 µV per sample at tt, about 240 µV after the decimator's weighting). The logic's power (143 µW at the typical Liberty corner) is OpenSTA's vectorless estimate.
+The drawn core measures 23025 µm² (114.55 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. The input pair's p+ ring and the bias resistors' guard rings are tied to VSS by metal, and the extracted netlist holds 1659 fF of wiring capacitance. Five planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units fails model_sndr, the core drawn without the via that lands CMGATE on the sink gates fails lvs, the decimator's stage-2 weight of 1 fails decimator_bench, and the bank's REFP buffer without its compensation fails bank_pm (16.5° at tt, run by hand).
 
 ![Integrator-1 core](doc/int1_core_layout.png)
 
@@ -75,7 +75,7 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 | run the converter at typical and print its codes and errors | `bash scripts/setup.sh && make convert` |
 | run the tests (Tcl and Icarus tests, then `signoff run` on each configuration, then the pending list) | `bash scripts/setup.sh && make test` |
 
-The converter deck runs for about 10 minutes at each corner on one thread, and convert then simulates the blocks that give the model its parameters (about 3 minutes more). Several targets are not part of CI:
+The converter deck runs for about 15 minutes at each corner on one thread, and convert then simulates the blocks that give the model its parameters (a few minutes more). The bank bench runs one column on the bank for two frames and then the victim run at a RELTOL of 1e-5, about 50 minutes at tt, which sets the length of CI. Several targets are not part of CI:
 
 | Target | Does |
 |---|---|
