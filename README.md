@@ -21,7 +21,7 @@ Antova is one column of a column-parallel incremental ADC for a high-frame-rate 
 
 Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds one row, band_shift, which the bank misses.
 
-The figures below come from `signoff sim` runs of each bench at the corners named, at commit 5553925, from the same sources as a whole `signoff run`.
+The figures below come from `signoff sim` runs of each bench at the corners named, at commit 5553925. One fresh-clone `bash .ci/run` of that commit (empty HOME, CI=true, nothing beside it) ended with exit status 0 after about 87 minutes on 8 cores: "58 passed, 0 failed", SIGNOFF OPEN for signoff/antova.toml (31 of 32 rows, 4 of 4 faults, band_shift open) and SIGNOFF PASS for signoff/int1_core.toml. The bank bench sets that length, far past the 30-minute aim.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
@@ -52,7 +52,7 @@ The figures below come from `signoff sim` runs of each bench at the corners name
 | decimator_bench, decimator_reset | 0 | 0, 0 | decimator, RTL in Icarus |
 | bank_pm | ≥ 60° | 66.38° (ff_hot), 69.5 (tt), 70.3 (ss_cold), 71.61° (ss_hot) | refbank_ac, every corner, schematic |
 | bank_startup | ≤ 1000 ns | 643 (tt), 558 (ss_cold), 750 (ss_hot), 709 ns (ff_hot) | refbank_ac, every corner, schematic |
-| band_shift | ≤ 0.25 LSB | 1.685 LSB at tt, missed (pending) | bank, tt, schematic; other corners in CI |
+| band_shift | ≤ 0.25 LSB | 1.685 (tt) to 2.838 LSB (ss_hot), missed at every corner (pending) | bank, every corner, schematic |
 
 The clock, logic and flow rows were rerun at tt only while the bank was built, because no part of them changed (the flow figures of the previous landing stand: 0 violations, setup slack 2.158 ns, hold slack 0.277 ns). The corners of clkgen_check and logic_cosim are in the CI run.
 
