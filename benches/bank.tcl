@@ -5,11 +5,9 @@ set root [pwd]
 source [file join $root scripts cascade.tcl]
 source [file join $root benches deck.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "bank: $name is not set; run through signoff"
-        exit 2
-    }
+if {[catch {deck::environment} message]} {
+    puts stderr "bank: $message"
+    exit 2
 }
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
@@ -24,10 +22,10 @@ set lines {refp refn vcm thh thl}
 set victim_input 0.72
 set busy_input 0.72
 
-# frame timing in ns, as in convert, with RSTN released once the bank has settled
+# Both runs start from the operating point at full supply, because the bank's start-up is
+# judged on refbank_ac and convert, so four cycles of reset suffice here.
 set period 50.0
-set ramp 200.0
-set release 1070.0
+set release 220.0
 set cycle1 [expr {(floor($release / $period) + 1) * $period}]
 
 proc cycle_start {frame cycle} {
@@ -35,29 +33,28 @@ proc cycle_start {frame cycle} {
     expr {$cycle1 + (17 * $frame + $cycle - 1) * $period}
 }
 
-# frame 0 has quiet aggressors and frame 1 busy ones; the bank and the columns' common-mode
-# loops have settled during the reset before frame 0
+# frame 0 has quiet aggressors and frame 1 busy ones
 set busy_from [expr {[cycle_start 1 0] + $period / 2}]
 set stop [expr {[cycle_start 2 2] + 10.0}]
 
 # the parts of both decks: bank, clock, reset and the column's own sources
 proc common {title} {
-    global env ramp vdd release
+    global env vdd release
     set text "* $title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
     foreach path {spice/int1.spice spice/int2.spice spice/quant.spice spice/logic.spice spice/core.spice} {
         append text [deck::inline $path]\n
     }
     append text "
-* supply ramp with no initial conditions, the bank and the column on sense sources
-vsupply vdd_source 0 PWL(0 0 ${ramp}n $vdd)
+* the bank and the column on sense sources
+vsupply vdd_source 0 $vdd
 vbank vdd_source vdd_bank 0
 vcolumn vdd_source vdd 0
 vground vss 0 0
 
-* bench reference from a shared divider, rising with the supply
-vvrp vrp_source 0 PWL(0 0 ${ramp}n 1.2)
-vvrn vrn_source 0 PWL(0 0 ${ramp}n 0.4)
-vvrc vrc_source 0 PWL(0 0 ${ramp}n 0.8)
+* bench reference from a shared divider
+vvrp vrp_source 0 1.2
+vvrn vrn_source 0 0.4
+vvrc vrc_source 0 0.8
 rvrp vrp_source vrp 10k
 rvrn vrn_source vrn 10k
 rvrc vrc_source vrc 10k
@@ -123,26 +120,36 @@ if {[catch {deck::run bank $aggressor [file join $dir aggressor.log]} message]} 
     exit 1
 }
 
-# The recorded currents, one replay source a line, drive 63 copies along the line.
+# The recorded currents, one replay source a line, drive 63 copies along the line. Each trace
+# is thinned to the points that linear interpolation needs within 25 nA, because every PWL
+# corner is a breakpoint of the victim run, and the charge lost per cycle is printed.
+set tolerance 25e-9
 if {[catch {
     set channel [open [file join $dir aggressor.txt]]
     set rows [split [string trim [read $channel]] \n]
     close $channel
     if {[llength $rows] < 100} { error "aggressor.txt holds [llength $rows] rows" }
-    set replay ""
-    set k 1
-    foreach line $lines {
-        set points [list]
-        foreach row $rows {
-            if {[llength $row] != 2 * [llength $lines]} { error "aggressor.txt holds an unparsed row: $row" }
-            set t [lindex $row 0]
-            set value [lindex $row $k]
-            if {![string is double -strict $t] || ![string is double -strict $value]} {
-                error "aggressor.txt holds an unparsed row: $row"
-            }
-            lappend points [format "%.6e %.6e" $t $value]
+    set times [list]
+    set traces [lrepeat [llength $lines] [list]]
+    foreach row $rows {
+        if {[llength $row] != 2 * [llength $lines]} { error "aggressor.txt holds an unparsed row: $row" }
+        foreach value $row {
+            if {![string is double -strict $value]} { error "aggressor.txt holds an unparsed row: $row" }
         }
-        incr k 2
+        lappend times [lindex $row 0]
+        for {set k 0} {$k < [llength $lines]} {incr k} {
+            lset traces $k end+1 [lindex $row [expr {2 * $k + 1}]]
+        }
+    }
+    set kept [deck::thin $times $traces $tolerance]
+    set replay ""
+    set charge_error 0.0
+    foreach line $lines trace $traces {
+        set points [list]
+        foreach index $kept {
+            lappend points [format "%.6e %.6e" [lindex $times $index] [lindex $trace $index]]
+        }
+        set charge_error [expr {max($charge_error, [deck::thinning_charge $times $trace $kept [expr {$period * 1e-9}]])}]
         append replay "ireplay_$line 0 replay_$line PWL(\n+ [join $points "\n+ "])\n"
         append replay "vreplay_$line replay_$line 0 0\n"
     }
@@ -208,7 +215,7 @@ set saves "v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code
 append saves " v(v2p) v(v2n) v(d2p) v(d2n) v(vrp) v(vrn) [join $lines { }] i(vbank)"
 puts $channel [control 0.25 $stop "reltol=1e-5" $saves]
 puts $channel $measures
-puts $channel ".control\nset num_threads=1\nrun\nwrdata [file join $dir startup.txt] [join $lines { }]\nquit\n.endc\n.end"
+puts $channel ".control\nset num_threads=1\nrun\nquit\n.endc\n.end"
 close $channel
 
 if {[catch {
@@ -248,12 +255,8 @@ if {[catch {
         puts [format "far_ref_error_%s_mv = %.4f" $name [deck::largest $errors]]
     }
 
-    # start-up: the last moment before the release that a line at the victim lies more than
-    # 1 mV from its value at the release
-    set settled [deck::settle_time [file join $dir startup.txt] [llength $lines] [expr {$release * 1e-9}] 1e-3 [expr {$period * 1e-9}] 0.5e-9]
-    puts [format "startup_ns = %.1f" [expr {$settled * 1e9}]]
-    puts [format "release_ns = %.1f" $release]
-    if {$settled * 1e9 > $release - 50.0} { error "the bank had not settled 50 ns before the release" }
+    puts [format "replay_points = %d of %d" [llength $kept] [llength $times]]
+    puts [format "replay_charge_error_fc = %.3f" [expr {$charge_error * 1e15}]]
 
     # the bank's supply current over the quiet frame, shared by the columns
     set bank [deck::measure $text bank_current]

@@ -3,12 +3,11 @@
 
 set root [pwd]
 source [file join $root scripts staircase.tcl]
+source [file join $root benches deck.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "convert: $name is not set; run through signoff"
-        exit 2
-    }
+if {[catch {deck::environment} message]} {
+    puts stderr "convert: $message"
+    exit 2
 }
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
@@ -31,15 +30,6 @@ proc cycle_start {frame_index cycle} {
 set inputs [list $startup_input]
 foreach index {7 0 6 1 5 2 4 3} {
     lappend inputs [expr {-0.72 + $index * 1.44 / 7}]
-}
-
-# one copy of each hand-written level, with the project root filled in
-proc inline {path} {
-    global root
-    set channel [open [file join $root $path]]
-    set text [read $channel]
-    close $channel
-    return [string map [list {$ROOT} $root] $text]
 }
 
 # each input steps at the falling clock edge of cycle 0, after stage 2 has taken its last sample
@@ -92,6 +82,17 @@ set to [cycle_start $frames 0]
 append measures [format ".meas tran supply_current avg i(vcolumn) from=%.1fn to=%.1fn\n" $from $to]
 append measures [format ".meas tran bank_current avg i(vbank) from=%.1fn to=%.1fn\n" $from $to]
 
+# the bank's lines at this column half a nanosecond before every rising edge up to the release,
+# as a clocked load samples them
+set samples [list]
+for {set k 1} {$k * $period <= $release} {incr k} {
+    set t [expr {$k * $period - 0.5}]
+    lappend samples $k $t
+    foreach line {refp refn vcm thh thl} {
+        append measures [format ".meas tran %s_%d find v(%s) at=%.2fn\n" $line $k $line $t]
+    }
+}
+
 set lines ""
 foreach line {refp refn vcm thh thl} {
     append lines [format "r%s bank_%s %s sky130_fd_pr__res_generic_m4 w=3 l=1280\n" $line $line $line]
@@ -103,11 +104,9 @@ set channel [open $deck w]
 puts $channel "* antova converter, eight dc inputs"
 puts $channel ".include $env(SIGNOFF_HEADER)"
 puts $channel ".include $env(SIGNOFF_NETLIST)"
-puts $channel [inline spice/int1.spice]
-puts $channel [inline spice/int2.spice]
-puts $channel [inline spice/quant.spice]
-puts $channel [inline spice/logic.spice]
-puts $channel [inline spice/core.spice]
+foreach path {spice/int1.spice spice/int2.spice spice/quant.spice spice/logic.spice spice/core.spice} {
+    puts $channel [deck::inline $path]
+}
 puts $channel "
 * supply ramp with no initial conditions, the column and the bank on sense sources
 vsupply vdd_source 0 PWL(0 0 ${ramp}n $vdd)
@@ -153,42 +152,22 @@ $measures
 .control
 set num_threads=1
 run
-wrdata [file join $dir bank.txt] v(refp) v(refn) v(vcm) v(thh) v(thl)
 quit
 .endc
 .end"
 close $channel
 
-set log [file join $dir convert.log]
 # the control block ends in quit, because batch mode would otherwise run the .tran a second time
-if {[catch {exec ngspice -b $deck -o $log} message]} {
-    # ngspice returns non-zero on some warnings, so the log decides
-}
-if {![file exists $log]} {
-    puts stderr "convert: ngspice wrote no log"
+if {[catch {deck::run convert $deck [file join $dir convert.log]} text]} {
+    puts stderr $text
     exit 1
 }
-set channel [open $log]
-set text [read $channel]
-close $channel
-# When ngspice backs up across a clock edge that Icarus has already seen, the shim reports a
-# time reversal of a few picoseconds and carries on. That one message is counted, not failed,
-# and the words are checked against the quantizer outputs below.
-set reversal {^Error: time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI!$}
-set reversals 0
-foreach line [split $text \n] {
-    if {[regexp $reversal $line]} {
-        incr reversals
-    } elseif {[regexp {Error|error:|aborted|Timestep too small} $line]} {
-        puts stderr "convert: ngspice failed: $line"
-        exit 1
-    }
-}
+set reversals $deck::reversals
 
 proc measure {name} {
     global text
-    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        puts stderr "convert: measure $name is missing or failed"
+    if {[catch {deck::measure $text $name} value]} {
+        puts stderr "convert: $value"
         exit 1
     }
     return $value
@@ -263,8 +242,13 @@ puts [format "bank_share_mw = %.4f" [expr {$bank * $vdd * 1000}]]
 puts [format "power_mw = %.4f" [expr {($current + $bank) * $vdd * 1000}]]
 
 # the bank's lines at this column before the release
-source [file join $root benches deck.tcl]
-if {[catch {deck::settle_time [file join $dir bank.txt] 5 [expr {$release * 1e-9}] 1e-3 [expr {$period * 1e-9}] 0.5e-9} settled]} {
+set rows [list]
+foreach {k t} $samples {
+    set row [list [expr {$t * 1e-9}]]
+    foreach line {refp refn vcm thh thl} { lappend row [measure ${line}_$k] }
+    lappend rows $row
+}
+if {[catch {deck::settled $rows 1e-3} settled]} {
     puts stderr "convert: $settled"
     exit 1
 }

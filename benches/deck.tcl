@@ -5,6 +5,15 @@ namespace eval deck {
     variable reversals 0
 }
 
+proc deck::environment {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "$name is not set; run through signoff"
+        }
+    }
+}
+
 # one copy of a hand-written level, with the project root filled in
 proc deck::inline {path} {
     variable root
@@ -46,56 +55,18 @@ proc deck::measure {text name} {
     return $value
 }
 
-# Last time before the end at which any of the traces that wrdata wrote (time and value pairs)
-# lies more than the tolerance from its value at the end. With a period, each trace is read once
-# a period, at the first point at or after k period - offset, as a clocked load samples it, so a
-# ripple between those instants is not counted.
-proc deck::settle_time {path traces end tolerance {period 0} {offset 0}} {
-    set channel [open $path]
-    set rows [list]
-    foreach row [split [read $channel] \n] {
-        if {[llength $row] == 0} continue
-        if {[llength $row] != 2 * $traces} {
-            close $channel
-            error "[file tail $path] holds an unparsed row: $row"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                close $channel
-                error "[file tail $path] holds an unparsed row: $row"
-            }
-        }
-        lappend rows $row
-    }
-    close $channel
-    if {$period > 0} {
-        set sampled [list]
-        set next [expr {$period - $offset}]
-        foreach row $rows {
-            if {[lindex $row 0] >= $next - 1e-15} {
-                lappend sampled $row
-                while {$next <= [lindex $row 0] + 1e-15} { set next [expr {$next + $period}] }
-            }
-        }
-        set rows $sampled
-        set last ""
-        foreach row $rows {
-            if {[lindex $row 0] > $end + $period / 2} break
-            set last [lindex $row 0]
-        }
-        if {$last ne ""} { set end $last }
-    }
-    set final ""
-    foreach row $rows {
-        if {[lindex $row 0] > $end} break
-        set final $row
-    }
-    if {$final eq ""} { error "[file tail $path] holds no row before [expr {$end * 1e9}] ns" }
-    if {[lindex $final 0] < $end - 1e-9} { error "[file tail $path] ends before [expr {$end * 1e9}] ns" }
+# Time of the last row, each {time value ...}, in which a value lies more than the tolerance
+# from the same trace's value in the final row; zero if none does.
+proc deck::settled {rows tolerance} {
+    if {[llength $rows] == 0} { error "no rows to judge settling on" }
+    set final [lindex $rows end]
     set settled 0.0
     foreach row $rows {
-        if {[lindex $row 0] > $end} break
-        for {set k 1} {$k < 2 * $traces} {incr k 2} {
+        if {[llength $row] != [llength $final] || [llength $row] < 2} { error "a row of [llength $row] fields: $row" }
+        foreach value $row {
+            if {![string is double -strict $value]} { error "an unparsed row: $row" }
+        }
+        for {set k 1} {$k < [llength $row]} {incr k} {
             if {abs([lindex $row $k] - [lindex $final $k]) > $tolerance} { set settled [lindex $row 0] }
         }
     }
@@ -108,6 +79,78 @@ proc deck::largest {values} {
     set worst [lindex $values 0]
     foreach value $values {
         if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
+# Indices of the points that piecewise-linear copies of the traces, all on the same times,
+# need so that each stays within the tolerance of every dropped point. A segment from the last
+# kept point may reach a point only with a slope inside the band that every point in between
+# allows, in every trace.
+proc deck::thin {times traces tolerance} {
+    set count [llength $times]
+    if {$count == 0} { error "an empty trace" }
+    foreach trace $traces {
+        if {[llength $trace] != $count} { error "[llength $trace] values at $count times" }
+    }
+    set width [llength $traces]
+    set kept [list 0]
+    set anchor 0
+    set low [lrepeat $width -1e300]
+    set high [lrepeat $width 1e300]
+    for {set j 1} {$j < $count} {incr j} {
+        set time [lindex $times $j]
+        if {$time <= [lindex $times $j-1]} { error "the times do not rise at point $j" }
+        set span [expr {double($time - [lindex $times $anchor])}]
+        set reached 1
+        for {set k 0} {$k < $width} {incr k} {
+            set slope [expr {([lindex $traces $k $j] - [lindex $traces $k $anchor]) / $span}]
+            if {$slope < [lindex $low $k] || $slope > [lindex $high $k]} {
+                set reached 0
+                break
+            }
+        }
+        if {!$reached} {
+            set anchor [expr {$j - 1}]
+            lappend kept $anchor
+            set low [lrepeat $width -1e300]
+            set high [lrepeat $width 1e300]
+            set span [expr {double($time - [lindex $times $anchor])}]
+        }
+        for {set k 0} {$k < $width} {incr k} {
+            set value [lindex $traces $k $j]
+            set start [lindex $traces $k $anchor]
+            lset low $k [expr {max([lindex $low $k], ($value - $tolerance - $start) / $span)}]
+            lset high $k [expr {min([lindex $high $k], ($value + $tolerance - $start) / $span)}]
+        }
+    }
+    if {[lindex $kept end] != $count - 1} { lappend kept [expr {$count - 1}] }
+    return $kept
+}
+
+# largest charge by which the thinned trace differs from the whole one over a period, read
+# at the first kept point of every period
+proc deck::thinning_charge {times values kept period} {
+    set whole [list 0.0]
+    for {set j 1} {$j < [llength $times]} {incr j} {
+        lappend whole [expr {[lindex $whole end] + ([lindex $times $j] - [lindex $times $j-1]) *
+            ([lindex $values $j] + [lindex $values $j-1]) / 2.0}]
+    }
+    set thinned 0.0
+    set previous [lindex $kept 0]
+    set next $period
+    set last 0.0
+    set worst 0.0
+    foreach index [lrange $kept 1 end] {
+        set thinned [expr {$thinned + ([lindex $times $index] - [lindex $times $previous]) *
+            ([lindex $values $index] + [lindex $values $previous]) / 2.0}]
+        set previous $index
+        if {[lindex $times $index] >= $next || $index == [lindex $kept end]} {
+            set drift [expr {[lindex $whole $index] - $thinned}]
+            set worst [expr {max($worst, abs($drift - $last))}]
+            set last $drift
+            while {$next <= [lindex $times $index]} { set next [expr {$next + $period}] }
+        }
     }
     return $worst
 }

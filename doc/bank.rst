@@ -116,6 +116,11 @@ aggressors (63 columns at u = 0, whose DACs mostly short) and busy ones (all at 
 first runs one transistor column on the bank, quiet for a frame and then busy, and records the current
 it draws from every line. A second run at a RELTOL of 1e-5 holds the bank, the five lines of 64
 segments, the transistor victim at column 64, and the recorded currents copied into columns 1 to 63.
+Both runs start from the operating point at full supply and release RSTN after four cycles, because
+the bank's start-up is judged on refbank_ac and in convert. The recorded currents are thinned to the
+points that linear interpolation needs within 25 nA, since every corner of a PWL source is a
+breakpoint of the victim run; the bench prints the largest charge this loses in one cycle (0.36 fC
+at tt, against about 70 fC a column).
 The victim is read below one level from its word and its final stage-2 residue,
 408 u = N + 2 (v2[17] - d2[17]), with V2 at the end of phi2 of cycle 0 in units of the 0.4 V step. The
 reference error at the far column at the end of every phi2 is printed beside it.
@@ -136,7 +141,9 @@ few percent of that droop in the 19 ns before the columns' switches open. The ro
      - the first cut above
      - band_shift 1.685 LSB at tt: the victim reads 367.12 levels quiet and 369.81 busy (words 366 and
        369), and the far reference error reaches -12.53 mV busy against -0.26 mV quiet (bank bench, tt,
-       schematic). The proxy deck of attempt 2 gives -12.3 mV on the same bank.
+       schematic, in its first form with a supply ramp and RSTN released at 1070 ns). The proxy deck of
+       attempt 2 gives -12.3 mV on the same bank. The bench in its present form, from the operating
+       point, gives 1.757 LSB (367.03 and 369.83 levels) and -12.45 mV against -0.24 mV.
    * - 2
      - five sizings of the same topology: a 670 Ω ladder unit (1.2 mA through both pass devices),
        800 µA tails, larger pass devices, 36 units between the lines, and longer gate resistors

@@ -285,60 +285,66 @@ foreach stage {int1 int2} {
 
 # reference bank bench measurements
 source [file join $root benches deck.tcl]
-proc trace_file {name rows} {
-    set path [file join [pwd] build tests $name]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    foreach row $rows { puts $channel $row }
-    close $channel
-    return $path
-}
-check "settle time of a known step" {
+check "settled time of a known step" {
     set rows [list]
     for {set i 0} {$i <= 100} {incr i} {
-        set t [expr {$i * 1e-8}]
-        set v [expr {$i < 40 ? 0.5 : 1.2}]
-        lappend rows [list $t $v $t 0.4]
+        lappend rows [list [expr {$i * 1e-8}] [expr {$i < 40 ? 0.5 : 1.2}] 0.4]
     }
-    near [deck::settle_time [trace_file settle.txt $rows] 2 1e-6 1e-3] 3.9e-7 1e-12
+    near [deck::settled $rows 1e-3] 3.9e-7 1e-12
 } ok
-check "settle time takes the later of two traces, in both orders" {
+check "settled time takes the later of two traces, in both orders" {
     set first [list]
     set second [list]
     for {set i 0} {$i <= 100} {incr i} {
         set t [expr {$i * 1e-8}]
         set early [expr {$i < 20 ? 0.0 : 0.8}]
         set late [expr {$i < 60 ? 0.0 : 0.8}]
-        lappend first [list $t $early $t $late]
-        lappend second [list $t $late $t $early]
+        lappend first [list $t $early $late]
+        lappend second [list $t $late $early]
     }
-    list [near [deck::settle_time [trace_file first.txt $first] 2 1e-6 1e-3] 5.9e-7 1e-12] \
-        [near [deck::settle_time [trace_file second.txt $second] 2 1e-6 1e-3] 5.9e-7 1e-12]
+    list [near [deck::settled $first 1e-3] 5.9e-7 1e-12] [near [deck::settled $second 1e-3] 5.9e-7 1e-12]
 } {ok ok}
-check "settle time read once a period ignores ripple between the instants" {
-    set rows [list]
-    for {set i 0} {$i <= 400} {incr i} {
-        set t [expr {$i * 2.5e-9}]
-        set phase [expr {$i % 20}]
-        set v [expr {$phase == 19 || $i > 200 ? 0.8 : 0.81}]
-        if {$i < 80} { set v 0.7 }
-        lappend rows [list $t $v]
-    }
-    set path [trace_file ripple.txt $rows]
-    list [near [deck::settle_time $path 1 1e-6 1e-3 50e-9 2.5e-9] 1.975e-7 1e-12] \
-        [near [deck::settle_time $path 1 1e-6 1e-3] 5.0e-7 1e-12]
-} {ok ok}
-check "settle time of a trace within tolerance is zero" {
+check "settled time of traces within tolerance is zero" {
     set rows [list]
     for {set i 0} {$i <= 10} {incr i} { lappend rows [list [expr {$i * 1e-7}] [expr {0.8 + 0.0005 * ($i % 2)}]] }
-    deck::settle_time [trace_file flat.txt $rows] 1 1e-6 1e-3
+    deck::settled $rows 1e-3
 } 0.0
-check "settle time of a garbled trace fails" {
-    deck::settle_time [trace_file garbled.txt [list {0 0.8} {1e-7 x} {1e-6 0.8}]] 1 1e-6 1e-3
+check "settled time of a garbled row fails" {
+    deck::settled [list {0 0.8} {1e-7 x} {1e-6 0.8}] 1e-3
 } {error: *unparsed*}
-check "settle time of a truncated trace fails" {
-    deck::settle_time [trace_file short.txt [list {0 0.8} {1e-7 0.8}]] 1 1e-6 1e-3
-} {error: *ends before*}
+check "settled time of no rows fails" {
+    deck::settled {} 1e-3
+} {error: *no rows*}
+check "thinning keeps the ends of a line and every corner of a zigzag" {
+    list [deck::thin {0 1 2 3 4} {{0 1 2 3 4} {5 5 5 5 5}} 0.01] \
+        [deck::thin {0 1 2 3 4} {{0 0 0 0 0} {0 1 0 1 0}} 0.01]
+} {{0 4} {0 1 2 3 4}}
+check "thinning keeps every dropped point within the tolerance" {
+    set times [list]
+    set values [list]
+    for {set i 0} {$i <= 400} {incr i} {
+        lappend times [expr {$i * 0.1}]
+        lappend values [expr {exp(-$i * 0.1) * sin($i * 0.3)}]
+    }
+    set kept [deck::thin $times [list $values] 1e-3]
+    set worst 0.0
+    foreach from [lrange $kept 0 end-1] to [lrange $kept 1 end] {
+        for {set j $from} {$j <= $to} {incr j} {
+            set line [expr {[lindex $values $from] + ([lindex $values $to] - [lindex $values $from]) *
+                ([lindex $times $j] - [lindex $times $from]) / ([lindex $times $to] - [lindex $times $from])}]
+            set worst [expr {max($worst, abs($line - [lindex $values $j]))}]
+        }
+    }
+    list [expr {[llength $kept] < 200}] [expr {$worst <= 1e-3}]
+} {1 1}
+check "thinning of times that do not rise fails" {
+    deck::thin {0 1 1 2} {{0 1 2 3}} 0.01
+} {error: *do not rise*}
+check "charge of a thinned triangle over each period" {
+    # a triangle of 1 A over 2 s, thinned to its ends, loses its whole 1 C in the first period
+    list [near [deck::thinning_charge {0 1 2 3 4} {0 1 0 0 0} {0 4} 10] 1.0 1e-12] \
+        [near [deck::thinning_charge {0 1 2 3 4} {0 1 0 0 0} {0 1 2 4} 10] 0.0 1e-12]
+} {ok ok}
 check "largest magnitude keeps its sign, in both orders" {
     list [deck::largest {0.1 -0.3 0.2}] [deck::largest {0.2 -0.3 0.1}] [deck::largest {-0.1 0.3 -0.2}]
 } {-0.3 -0.3 0.3}

@@ -52,11 +52,11 @@ The figures below come from `signoff sim` runs of each bench at the corners name
 | decimator_bench, decimator_reset | 0 | 0, 0 | decimator, RTL in Icarus |
 | bank_pm | ≥ 60° | 66.38° (ff_hot), 69.5 (tt), 70.3 (ss_cold), 71.61° (ss_hot) | refbank_ac, every corner, schematic |
 | bank_startup | ≤ 1000 ns | 643 (tt), 558 (ss_cold), 750 (ss_hot), 709 ns (ff_hot) | refbank_ac, every corner, schematic |
-| band_shift | ≤ 0.25 LSB | 1.685 (tt) to 2.838 LSB (ss_hot), missed at every corner (pending) | bank, every corner, schematic |
+| band_shift | ≤ 0.25 LSB | 1.757 LSB at tt, missed (pending); 1.685 (tt) to 2.838 LSB (ss_hot) in the bench's earlier form at 5553925 | bank, every corner, schematic |
 
 The clock, logic and flow rows were rerun at tt only while the bank was built, because no part of them changed (the flow figures of the previous landing stand: 0 violations, setup slack 2.158 ns, hold slack 0.277 ns). The corners of clkgen_check and logic_cosim are in the CI run.
 
-The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.27 to 1.35 mA, 21 µA a column. With the thresholds on a ladder across the buffered reference, the comparators' trip errors fall to 0.45 to 1.75 mV at every corner, and the stretch row is met everywhere. band_shift is missed: 63 busy columns move up to 8.6 pC early in phi2, and at tt the far column's reference is 12.53 mV low at the end of phi2 (0.26 mV with quiet columns), so a victim at +0.72 V reads 1.685 LSB high. Three attempts and the analysis are in doc/bank.rst.
+The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.27 to 1.35 mA, 21 µA a column. With the thresholds on a ladder across the buffered reference, the comparators' trip errors fall to 0.45 to 1.75 mV at every corner, and the stretch row is met everywhere. band_shift is missed: 63 busy columns move up to 8.6 pC early in phi2, and at tt the far column's reference is 12.45 mV low at the end of phi2 (0.24 mV with quiet columns), so a victim at +0.72 V reads 1.757 LSB high. Three attempts and the analysis are in doc/bank.rst.
 
 The model now takes three sigma of the comparator offset from 20 fixed-seed samples at its own corner (11.1 to 11.5 mV of sigma), refers the thermal noise through the charge that Cf1 keeps (235 to 313 µV a sample, checked against a seeded transient noise run in doc/noise.rst, an estimate), the input path's 0.4 % lower gain against the DAC path (int1_paths, extracted core), and the bank's reference error per pC of bank charge. convert also counts the per-cycle decisions of the eight frames that differ between transistors and model: 38 to 56 of 256, mostly one decision moved by a cycle next to a threshold. comp_offset's 30 samples depend on the devices ahead of the comparator in the netlist (11.53 mV with one version of the bank, 8.41 mV with the committed one, 8.24 mV over 90 samples), so its margin is thin.
 
@@ -75,7 +75,7 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 | run the converter at typical and print its codes and errors | `bash scripts/setup.sh && make convert` |
 | run the tests (Tcl and Icarus tests, then `signoff run` on each configuration, then the pending list) | `bash scripts/setup.sh && make test` |
 
-The converter deck runs for about 15 minutes at each corner on one thread, and convert then simulates the blocks that give the model its parameters (a few minutes more). The bank bench runs one column on the bank for two frames and then the victim run at a RELTOL of 1e-5, about 50 minutes at tt, which sets the length of CI. Several targets are not part of CI:
+The converter deck runs for about 15 minutes at each corner on one thread, and convert then simulates the blocks that give the model its parameters (a few minutes more). The bank bench runs one column on the bank for two frames and then the victim run at a RELTOL of 1e-5, about 38 minutes at tt on a loaded machine, which sets the length of CI. Several targets are not part of CI:
 
 | Target | Does |
 |---|---|
