@@ -61,14 +61,14 @@ rvrc vrc_source vrc 10k
 ibank vdd_bank ibank 10u
 xbank vrp vrn vrc ibank refp_0 refn_0 vcm_0 thh_0 thl_0 vdd_bank vss refbank
 
-* clock and logic reset with 1 ns edges, one sequencer for the row
+* clock and logic reset with 1 ns edges, one sequencer for the row in the specification mode
 vclock clk_source 0 PULSE(0 $vdd 0 1n 1n 24n 50n)
 rclock clk_source clk 50
 vreset rstn 0 PWL(0 0 ${release}n 0 [expr {$release + 1}]n $vdd)
 ibias vdd ibias 10u
 
-xlogic rstn clk d1p d1n d2p d2n rst1 rst2 mask1 mask2
-+ valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss antova_logic
+xlogic rstn clk vss vss d1p d1n d2p d2n d3p d3n rst1 rst2 rst3 mask1 mask2 mask3 on3 valid
++ code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss antova_logic
 "
     return $text
 }
@@ -83,7 +83,7 @@ vinn inn_source 0 $n
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 xcolumn inp inn [join $pins { }] ibias clk
-+ rst1 rst2 mask1 mask2 d1p d1n d2p d2n v1p v1n v2p v2n vdd vss core
++ rst1 rst2 rst3 mask1 mask2 mask3 on3 d1p d1n d2p d2n d3p d3n v1p v1n v2p v2n v3p v3n vdd vss core
 "
 }
 
@@ -175,7 +175,7 @@ set measures ""
 for {set f 0} {$f < 2} {incr f} {
     set t [expr {[cycle_start [expr {$f + 1}] 1] + $period / 2 + 12.5}]
     append measures [format ".meas tran valid_%d find v(valid) at=%.2fn\n" $f $t]
-    for {set bit 0} {$bit < 10} {incr bit} {
+    for {set bit 0} {$bit < 14} {incr bit} {
         append measures [format ".meas tran bit_%d_%d find v(code%d) at=%.2fn\n" $f $bit $bit $t]
     }
     # final stage-2 state at the end of phi2 of cycle 0, and d2[17] once latched
@@ -211,7 +211,7 @@ puts $channel "* lines and the replayed charge of columns 1 to 63"
 puts $channel $network
 puts $channel $replay
 puts $channel [column $vp $vn]
-set saves "v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)"
+set saves "v(valid) [join [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13} { format v(code%d) $bit }] { }]"
 append saves " v(v2p) v(v2n) v(d2p) v(d2n) v(vrp) v(vrn) [join $lines { }] i(vbank)"
 puts $channel [control 0.25 $stop "reltol=1e-5" $saves]
 puts $channel $measures
@@ -221,15 +221,15 @@ close $channel
 if {[catch {
     set text [deck::run bank $victim [file join $dir bank.log]]
 
-    # the word of each frame, sign-extended from 10 bits, and its reading below one level
+    # the word of each frame, sign-extended from 14 bits, and its reading below one level
     set estimates [list]
     for {set f 0} {$f < 2} {incr f} {
         if {[deck::measure $text valid_$f] < $vdd / 2} { error "no word for frame $f" }
         set code 0
-        for {set bit 0} {$bit < 10} {incr bit} {
+        for {set bit 0} {$bit < 14} {incr bit} {
             if {[deck::measure $text bit_${f}_$bit] > $vdd / 2} { incr code [expr {1 << $bit}] }
         }
-        if {$code >= 512} { incr code -1024 }
+        if {$code >= 8192} { incr code -16384 }
         set d2 [expr {([deck::measure $text d2p_$f] > $vdd / 2) - ([deck::measure $text d2n_$f] > $vdd / 2)}]
         set v2 [expr {[deck::measure $text v2p_$f] - [deck::measure $text v2n_$f]}]
         set estimate [cascade::fine_level $code $v2 $d2]

@@ -22,18 +22,22 @@ rrst2 rst2src rst2 500
 rmask1 mask1src mask1 500
 rmask2 mask2src mask2 500
 
-xclock clk rst1 rst2 mask1 mask2 p1 p1b p2 p2b p1e p1eb p2e p2eb ckc
-+ r1 r1b r2 r2b m1 m1b m2 m2b vdd 0 clkgen
+* stage 3 stays in reset here, as in the specification mode
+vrst3 rst3 0 0
+vmask3 mask3 0 0
 
-* switch gate loads, estimates
-cp1 p1 0 250f
-cp1b p1b 0 250f
-cp2 p2 0 250f
-cp2b p2b 0 250f
-cp1e p1e 0 150f
-cp1eb p1eb 0 150f
-cp2e p2e 0 150f
-cp2eb p2eb 0 150f
+xclock clk rst1 rst2 mask1 mask2 rst3 mask3 p1 p1b p2 p2b p1e p1eb p2e p2eb ckc
++ r1 r1b r2 r2b r3 r3b m1 m1b m2 m2b m3 m3b vdd 0 clkgen
+
+* switch gate loads of three stages, estimates
+cp1 p1 0 350f
+cp1b p1b 0 350f
+cp2 p2 0 350f
+cp2b p2b 0 350f
+cp1e p1e 0 180f
+cp1eb p1eb 0 180f
+cp2e p2e 0 180f
+cp2eb p2eb 0 180f
 cckc ckc 0 60f
 cr1 r1 0 60f
 cr1b r1b 0 60f
@@ -43,6 +47,10 @@ cm1 m1 0 60f
 cm1b m1b 0 60f
 cm2 m2 0 60f
 cm2b m2b 0 60f
+cr3 r3 0 60f
+cr3b r3b 0 60f
+cm3 m3 0 60f
+cm3b m3b 0 60f
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # converter deck: supply ramp, frame 0 for start-up, then eight dc inputs in alternating sign order
+# usage: tclsh benches/convert.tcl [specification | high_resolution | high_speed | mode_change]
 
 set root [pwd]
 source [file join $root scripts staircase.tcl]
@@ -12,19 +13,52 @@ if {[catch {deck::environment} message]} {
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
+# The mode of each frame. mode_change goes from the specification mode to high resolution and
+# back, with the pins changed in the middle of the frame before.
+set frames 9
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "specification"}]
+if {$mode eq "mode_change"} {
+    set schedule {specification specification specification high_resolution high_resolution
+        high_resolution specification specification specification}
+} else {
+    set schedule [lrepeat $frames $mode]
+}
+foreach name [lsort -unique $schedule] {
+    if {[catch {cascade::mode $name} settings]} {
+        puts stderr "convert: $settings"
+        exit 2
+    }
+}
+proc setting {f name} {
+    global schedule
+    dict get [cascade::mode [lindex $schedule [expr {min($f, [llength $schedule] - 1)}]]] $name
+}
+proc stages {f} { setting $f stages }
+proc osr {f} { setting $f osr }
+
+# the falling edge in cycle 1 (two stages) or 2 (three) of the next frame registers the word
+proc latency {f} { expr {[stages $f] == 3 ? 2 : 1} }
+set cycles [expr {[osr 0] + 1}]
+set three_stage 0
+for {set f 0} {$f < $frames} {incr f} {
+    if {[osr $f] + 1 != $cycles} {
+        puts stderr "convert: every frame of a run must have $cycles cycles"
+        exit 2
+    }
+    if {[stages $f] == 3} { set three_stage 1 }
+}
+
 # frame timing in ns: CLK rises at every multiple of the period, and the first
 # rising edge after RSTN is released starts cycle 1 of frame 0
 set period 50.0
-set frame [expr {17 * $period}]
 set ramp 200.0
 set release 1070.0
 set cycle1 [expr {(floor($release / $period) + 1) * $period}]
-set frames 9
 set startup_input 0.41
 
 proc cycle_start {frame_index cycle} {
-    global cycle1 period
-    expr {$cycle1 + (17 * $frame_index + $cycle - 1) * $period}
+    global cycle1 period cycles
+    expr {$cycle1 + ($cycles * $frame_index + $cycle - 1) * $period}
 }
 
 set inputs [list $startup_input]
@@ -45,14 +79,28 @@ for {set f 1} {$f < [llength $inputs]} {incr f} {
 append inp ")"
 append inn ")"
 
-set stop [expr {[cycle_start $frames 2] + 10.0}]
+set stop [expr {[cycle_start $frames [expr {[latency [expr {$frames - 1}]] + 1}]] + 10.0}]
 
-# the word of frame f is valid after the falling edge in cycle 1 of frame f+1
+# mode pins for frame f from the middle of frame f-1; the sequencer reads them at the boundary
+set mode1 "PWL(0 [expr {([setting 0 pins] >> 1) * $vdd}]"
+set mode0 "PWL(0 [expr {([setting 0 pins] & 1) * $vdd}]"
+for {set f 1} {$f < $frames} {incr f} {
+    set t [cycle_start [expr {$f - 1}] [expr {$cycles / 2}]]
+    foreach bit {1 0} {
+        set before [expr {(([setting [expr {$f - 1}] pins] >> $bit) & 1) * $vdd}]
+        set after [expr {(([setting $f pins] >> $bit) & 1) * $vdd}]
+        append mode$bit [format " %.1fn %.3f %.1fn %.3f" $t $before [expr {$t + 1}] $after]
+    }
+}
+append mode1 ")"
+append mode0 ")"
+
+# the word of frame f is valid after the falling edge in cycle 1 (two stages) or 2 of frame f+1
 set measures ""
 for {set f 0} {$f < $frames} {incr f} {
-    set t [expr {[cycle_start [expr {$f + 1}] 1] + $period / 2 + 12.5}]
+    set t [expr {[cycle_start [expr {$f + 1}] [latency $f]] + $period / 2 + 12.5}]
     append measures [format ".meas tran valid_%d find v(valid) at=%.2fn\n" $f $t]
-    for {set bit 0} {$bit < 10} {incr bit} {
+    for {set bit 0} {$bit < 14} {incr bit} {
         append measures [format ".meas tran bit_%d_%d find v(code%d) at=%.2fn\n" $f $bit $bit $t]
     }
 }
@@ -66,12 +114,27 @@ for {set f 1} {$f <= $frames} {incr f} {
         append measures [format ".meas tran v1${side}_after_%d find v(v1$side) at=%.2fn\n" $f $after]
     }
 }
+# In a three-stage frame V2 must hold while stage 3 samples it in every phi1.
+for {set f 1} {$f < $frames} {incr f} {
+    if {[stages $f] == 3} {
+        for {set c 0} {$c < $cycles} {incr c} {
+            set before [expr {[cycle_start $f $c] - 0.5}]
+            set after [expr {[cycle_start $f $c] + $period / 2 - 0.5}]
+            foreach side {p n} {
+                append measures [format ".meas tran v2${side}_before_%d_%d find v(v2$side) at=%.2fn\n" $f $c $before]
+                append measures [format ".meas tran v2${side}_after_%d_%d find v(v2$side) at=%.2fn\n" $f $c $after]
+            }
+        }
+    }
+}
+
 # quantizer outputs before each falling clock edge, where the decimator registers them
+set quantizers [expr {$three_stage ? {d1p d1n d2p d2n d3p d3n} : {d1p d1n d2p d2n}}]
 for {set f 0} {$f <= $frames} {incr f} {
-    for {set c 0} {$c < 17} {incr c} {
-        if {($f == 0 && $c < 2) || ($f == $frames && $c > 1)} continue
+    for {set c 0} {$c < $cycles} {incr c} {
+        if {($f == 0 && $c < 2) || ($f == $frames && $c > [latency [expr {$f - 1}]])} continue
         set t [expr {[cycle_start $f $c] + $period / 2 - 5.0}]
-        foreach node {d1p d1n d2p d2n} {
+        foreach node $quantizers {
             append measures [format ".meas tran %s_%d_%d find v(%s) at=%.2fn\n" $node $f $c $node $t]
         }
     }
@@ -101,7 +164,7 @@ foreach line {refp refn vcm thh thl} {
 
 set deck [file join $dir convert.sp]
 set channel [open $deck w]
-puts $channel "* antova converter, eight dc inputs"
+puts $channel "* antova converter, eight dc inputs, $mode mode"
 puts $channel ".include $env(SIGNOFF_HEADER)"
 puts $channel ".include $env(SIGNOFF_NETLIST)"
 foreach path {spice/int1.spice spice/int2.spice spice/quant.spice spice/logic.spice spice/core.spice} {
@@ -139,12 +202,15 @@ $lines
 vclock clk_source 0 PULSE(0 $vdd 0 1n 1n 24n 50n)
 rclock clk_source clk 50
 vreset rstn 0 PWL(0 0 ${release}n 0 [expr {$release + 1}]n $vdd)
+vmode1 mode1 0 $mode1
+vmode0 mode0 0 $mode0
 
-xdut inp inn refp refn vcm thh thl ibias clk rstn d1p d1n d2p d2n v1p v1n v2p v2n
-+ valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss antova
+xdut inp inn refp refn vcm thh thl ibias clk rstn mode1 mode0
++ d1p d1n d2p d2n d3p d3n v1p v1n v2p v2n v3p v3n valid
++ code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss antova
 
-.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-.save v(v1p) v(v1n) v(d1p) v(d1n) v(d2p) v(d2n) i(vcolumn) i(vbank)
+.save v(valid) [join [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13} { format v(code%d) $bit }] { }]
+.save v(v1p) v(v1n) v(v2p) v(v2n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) i(vcolumn) i(vbank)
 .save v(refp) v(refn) v(vcm) v(thh) v(thl)
 .options method=gear
 .tran 0.25n ${stop}n
@@ -173,65 +239,109 @@ proc measure {name} {
     return $value
 }
 
-# words: sign-extended 10-bit codes read at half supply
+# words: sign-extended 14-bit codes read at half supply. The first three-stage word after a
+# reset or a two-stage frame is not flagged.
+proc woken {f} { expr {[stages $f] == 3 && ($f == 0 || [stages [expr {$f - 1}]] == 2)} }
 set codes [list]
 for {set f 0} {$f < $frames} {incr f} {
-    if {[measure valid_$f] < $vdd / 2} {
-        puts stderr "convert: no word for frame $f"
+    set flagged [expr {[measure valid_$f] > $vdd / 2}]
+    if {[woken $f]} {
+        if {$flagged} {
+            puts stderr "convert: the first three-stage word of frame $f after a reset or a two-stage frame is flagged"
+            exit 1
+        }
+        lappend codes ""
         continue
     }
+    if {!$flagged} {
+        puts stderr "convert: no word for frame $f"
+        exit 1
+    }
     set code 0
-    for {set bit 0} {$bit < 10} {incr bit} {
+    for {set bit 0} {$bit < 14} {incr bit} {
         if {[measure bit_${f}_$bit] > $vdd / 2} { incr code [expr {1 << $bit}] }
     }
-    if {$code >= 512} { incr code -1024 }
+    if {$code >= 8192} { incr code -16384 }
     lappend codes $code
 }
-if {[llength $codes] < $frames} {
-    puts stderr "convert: [llength $codes] of $frames words (the start-up word and eight) appeared"
-    exit 1
-}
-set startup_code [lindex $codes 0]
 
-# the word again from the quantizer outputs: d1[n] and d2[n] of frame f are registered in
-# cycle n+1, where cycles 17 and 18 are cycles 0 and 1 of the next frame
+# the word again from the quantizer outputs: d[n] of frame f is registered in cycle n+1,
+# where cycles M+1 and M+2 are cycles 0 and 1 of the next frame
 proc decision {stage f n} {
-    global vdd
-    set f [expr {$f + ($n + 1) / 17}]
-    set c [expr {($n + 1) % 17}]
+    global vdd cycles
+    set f [expr {$f + ($n + 1) / $cycles}]
+    set c [expr {($n + 1) % $cycles}]
     expr {([measure d${stage}p_${f}_$c] > $vdd / 2) - ([measure d${stage}n_${f}_$c] > $vdd / 2)}
+}
+proc frame_decisions {f} {
+    set osr [osr $f]
+    set d1 [list]
+    set d2 [list 0]
+    set d3 [list 0]
+    for {set n 1} {$n <= $osr} {incr n} { lappend d1 [decision 1 $f $n] }
+    for {set n 2} {$n <= $osr + 1} {incr n} { lappend d2 [decision 2 $f $n] }
+    if {[stages $f] == 2} {
+        return [list $d1 $d2]
+    }
+    for {set n 3} {$n <= $osr + 2} {incr n} { lappend d3 [decision 3 $f $n] }
+    return [list $d1 $d2 $d3]
 }
 set mismatches 0
 for {set f 0} {$f < $frames} {incr f} {
-    set d1 [list]
-    set d2 [list 0]
-    for {set n 1} {$n <= 16} {incr n} { lappend d1 [decision 1 $f $n] }
-    for {set n 2} {$n <= 17} {incr n} { lappend d2 [decision 2 $f $n] }
-    set expected [cascade::word $d1 $d2]
+    if {[woken $f]} continue
+    set expected [cascade::mode_word [lindex $schedule $f] [frame_decisions $f]]
     puts [format "word%d_from_decisions = %d" $f $expected]
     if {$expected != [lindex $codes $f]} { incr mismatches }
 }
 puts [format "decimator_mismatches = %d" $mismatches]
 puts [format "cosim_time_reversals = %d" $reversals]
 
+# a run that changes mode reports each word against its input and stops here
+if {$mode eq "mode_change"} {
+    for {set f 0} {$f < $frames} {incr f} {
+        puts [format "frame%d_stages = %d" $f [stages $f]]
+        puts [format "frame%d_flagged = %d" $f [expr {![woken $f]}]]
+        if {![woken $f]} {
+            puts [format "frame%d_word = %d" $f [lindex $codes $f]]
+            puts [format "frame%d_error_lsb9 = %.3f" $f \
+                [cascade::error_lsb9 [lindex $inputs $f] [lindex $codes $f] [lindex $schedule $f]]]
+        }
+    }
+    exit 0
+}
+set stages [stages 0]
+
 set codefile [file join $dir codes.txt]
 set channel [open $codefile w]
 puts $channel "inputs 8"
 foreach vin [lrange $inputs 1 end] code [lrange $codes 1 end] { puts $channel [format "%.6f %d" $vin $code] }
 close $channel
-staircase::report [staircase::read_codes $codefile]
+staircase::report [staircase::read_codes $codefile $mode] $mode
 
-puts [format "startup_code = %d" $startup_code]
-puts [format "startup_error_lsb9 = %.3f" [expr {abs([cascade::error_lsb9 $startup_input $startup_code])}]]
+if {$stages == 2} {
+    set startup_code [lindex $codes 0]
+    puts [format "startup_code = %d" $startup_code]
+    puts [format "startup_error_lsb9 = %.3f" [expr {abs([cascade::error_lsb9 $startup_input $startup_code])}]]
+}
 
 set hold 0.0
 for {set f 1} {$f <= $frames} {incr f} {
     set before [expr {[measure v1p_before_$f] - [measure v1n_before_$f]}]
     set after [expr {[measure v1p_after_$f] - [measure v1n_after_$f]}]
-    set step [expr {abs($after - $before) * 1000}]
-    if {$step > $hold} { set hold $step }
+    set hold [expr {max($hold, abs($after - $before) * 1000)}]
 }
 puts [format "v1_hold_mv = %.3f" $hold]
+if {$stages == 3} {
+    set hold 0.0
+    for {set f 1} {$f < $frames} {incr f} {
+        for {set c 0} {$c < $cycles} {incr c} {
+            set before [expr {[measure v2p_before_${f}_$c] - [measure v2n_before_${f}_$c]}]
+            set after [expr {[measure v2p_after_${f}_$c] - [measure v2n_after_${f}_$c]}]
+            set hold [expr {max($hold, abs($after - $before) * 1000)}]
+        }
+    }
+    puts [format "v2_hold_mv = %.3f" $hold]
+}
 
 # the bias line's 10 uA is drawn from the same supply, so it is counted, and so is a
 # 64th of the bank
@@ -277,7 +387,7 @@ if {[catch {
     close $channel
     set decisions [file join $dir model.decisions]
     set words [model::run [model::compile $dir] [model::write_params [file join $dir model.params] $params] \
-        [file join $dir model.words] [list dc $stimulus] $decisions]
+        [file join $dir model.words] [list dc $stimulus] $decisions $mode]
     set model_codes [sndr::read_words $words]
     set model_decisions [model::read_decisions $decisions]
 } message]} {
@@ -289,17 +399,22 @@ foreach code [lrange $codes 1 end] model_code $model_codes number {1 2 3 4 5 6 7
     puts [format "model_code%d = %d" $number $model_code]
     set difference [expr {max($difference, abs($model_code - $code))}]
 }
-puts [format "model_diff_lsb9 = %.3f" [expr {[cascade::volts $difference] / $cascade::lsb9}]]
+puts [format "model_diff_lsb9 = %.3f" [expr {[cascade::volts $difference $mode] / $cascade::lsb9}]]
+puts [format "model_diff_mv = %.3f" [expr {[cascade::volts $difference $mode] * 1000}]]
 
-# every registered decision of the eight dc frames, d1[1..16] and d2[2..17], against the model's
+# every registered decision of the eight dc frames against the model's: d1[1..M], d2[2..M+1]
+# and, with three stages, d3[3..M+2]
 set compared 0
 set differing 0
 for {set f 1} {$f <= 8} {incr f} {
-    lassign [dict get $model_decisions $f] model_d1 model_d2
-    for {set n 1} {$n <= 16} {incr n} {
-        if {[decision 1 $f $n] != [lindex $model_d1 $n-1]} { incr differing }
-        if {[decision 2 $f [expr {$n + 1}]] != [lindex $model_d2 $n-1]} { incr differing }
-        incr compared 2
+    set model_frame [dict get $model_decisions $f]
+    set ours [frame_decisions $f]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set transistor [lrange [lindex $ours $stage-1] [expr {$stage == 1 ? 0 : 1}] end]
+        foreach d $transistor m [lindex $model_frame $stage-1] {
+            if {$d != $m} { incr differing }
+            incr compared
+        }
     }
 }
 puts [format "decisions_compared = %d" $compared]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# sequencer and decimator in Icarus: the reset test, and the words against the model's
+# sequencer and decimator in Icarus: the reset test, and the words of every mode
 
 set root [pwd]
 if {![info exists env(SIGNOFF_DIR)]} {
@@ -56,30 +56,13 @@ set text [run $image reset.log]
 set unknown [summary $text reset.log unknown_outputs]
 set report [list [format "reset_edges_checked = %d" [summary $text reset.log edges_checked]]]
 
-# words against the model, with ideal blocks and with each other parameter set it offers
-set model [file join $root model antova_model.sv]
-set image [compile decimator_tb [concat $logic [list $model [file join $root benches decimator_tb.sv]]]]
-set ideal [file join $root model ideal.params]
-if {![file exists $ideal]} {
-    puts stderr "decimator: $ideal is missing"
-    exit 1
+# words of every mode against the design equations written in the testbench
+set image [compile decimator_tb [concat $logic [list [file join $root benches decimator_tb.sv]]]]
+set text [run $image words.log]
+foreach name {frames specification_words high_resolution_words high_speed_words saturated_words unflagged_words control_cycles} {
+    lappend report [format "%s = %d" $name [summary $text words.log $name]]
 }
-set sets [list $ideal]
-foreach params [lsort [glob -nocomplain -directory [file join $root model] *.params]] {
-    if {$params ne $ideal} { lappend sets $params }
-}
-
-# the ideal set alone also holds held inputs to the design equation's one-step bound
-set failures 0
-foreach params $sets {
-    set name [file rootname [file tail $params]]
-    set log words_$name.log
-    set text [run $image $log +params=$params {*}[expr {$params eq $ideal ? "+exact" : ""}]]
-    set count [summary $text $log failures]
-    lappend report [format "%s_words = %d" $name [summary $text $log words]]
-    lappend report [format "%s_failures = %d" $name $count]
-    incr failures $count
-}
+set failures [summary $text words.log failures]
 
 puts [join $report \n]
 puts [format "failures = %d" $failures]

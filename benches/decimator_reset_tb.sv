@@ -9,10 +9,11 @@ module decimator_reset_tb;
 
     logic clk = 1'bx;
     logic rstn = 1'bx;
-    logic [3:0] decisions = 4'bxxxx;
-    logic [14:0] out;
+    logic [1:0] pins = 2'bxx;
+    logic [5:0] decisions = 6'bxxxxxx;
+    logic [21:0] out;
 
-    antova_logic dut (.in({rstn, clk, decisions}), .out(out));
+    antova_logic dut (.in({pins, rstn, clk, decisions}), .out(out));
 
     int edges_in_reset = 0;
     int checking = 0;
@@ -35,7 +36,7 @@ module decimator_reset_tb;
     // decisions as the latches give them, unknown until the first reset ends
     always @(posedge clk) begin
         #3;
-        if (rstn === 1'b1 || words > 0) decisions = 4'($random(seed));
+        if (rstn === 1'b1 || words > 0) decisions = 6'($random(seed));
     end
 
     // outputs one picosecond after every edge
@@ -43,13 +44,13 @@ module decimator_reset_tb;
         #0.001;
         if (edges_in_reset >= HOLD_EDGES || checking > 0) begin
             edges_checked++;
-            for (int bit_index = 0; bit_index < 15; bit_index++) begin
+            for (int bit_index = 0; bit_index < 22; bit_index++) begin
                 if (out[bit_index] !== 1'b0 && out[bit_index] !== 1'b1) begin
                     $display("t = %0t: output bit %0d is %b", $time, bit_index, out[bit_index]);
                     unknown_outputs++;
                 end
             end
-            if (clk === 1'b0 && out[14] === 1'b1) words++;
+            if (clk === 1'b0 && out[21] === 1'b1) words++;
             if (checking > 0) checking--;
         end
     end
@@ -63,22 +64,26 @@ module decimator_reset_tb;
     endtask
 
     initial begin
-        // power-up, then reset for exactly the edges it needs
+        // The mode pins are unknown at power-up and must be valid by the reset edges,
+        // which load them. A three-stage mode first, whose first word is not flagged.
         #30 rstn = 1'b0;
+        pins = 2'b01;
         wait (edges_in_reset == HOLD_EDGES);
         #7 rstn = 1'b1;
         check_after_release("power-up");
 
-        // reset again in cycle 9, released at once after its edges
+        // reset again in cycle 9, released at once after its edges, in high speed
         wait (dut.count == 5'd9);
         #12 rstn = 1'b0;
+        pins = 2'b10;
         wait (edges_in_reset == HOLD_EDGES);
         #7 rstn = 1'b1;
         check_after_release("mid-frame");
 
-        // a longer reset that starts just before a falling edge
+        // a longer reset that starts just before a falling edge, in the specification mode
         wait (dut.count == 5'd4);
         #24 rstn = 1'b0;
+        pins = 2'b11;
         repeat (40) @(posedge clk);
         #5 rstn = 1'b1;
         check_after_release("long");

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# model with ideal blocks against the design equation, word for word: DC sweep for the level count, low-bin sine for the SQNR
+# model with ideal blocks against the design equation, word for word in each mode: DC sweep for the level count, low-bin sine for the SQNR
 
 set root [pwd]
 source [file join $root scripts ideal.tcl]
@@ -12,8 +12,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 set dir $env(SIGNOFF_DIR)
 
-# 4001 points reach every tie u = k/8; bin 13 of 4096 sits where the weighting has no droop
-set points 4001
+# bin 13 of 4096 sits where the weighting has no droop
 set bin 13
 set frames 4096
 set dbfs -1.0
@@ -26,55 +25,64 @@ proc fail {message} {
 if {[catch {model::compile $dir} image]} { fail $image }
 set params [file join $root model ideal.params]
 
-# dc sweep, each input written so that it reads back as the same double
-set inputs [ideal::grid $points]
-set sweep [file join $dir sweep.u]
-set channel [open $sweep w]
-foreach u $inputs { puts $channel [format %.17g $u] }
-close $channel
-if {[catch {sndr::read_words [model::run $image $params [file join $dir sweep.words] [list dc $sweep]]} words]} {
-    fail $words
-}
-if {[llength $words] != $points} {
-    fail "the model gave [llength $words] words for $points inputs"
-}
+# Each mode's figures; the specification mode's keep their names, the others carry the mode.
+set equation_mismatches 0
+foreach mode {specification high_resolution high_speed} {
+    set suffix [expr {$mode eq "specification" ? "" : "_$mode"}]
+    set full_scale [cascade::full_scale $mode]
 
-# the design equation on the same grid
-lassign [ideal::sweep $points] - expected
-set dc_mismatches 0
-foreach word $words reference $expected {
-    if {$word != $reference} { incr dc_mismatches }
-}
-set levels [ideal::levels $inputs $words]
-set script_levels [ideal::levels $inputs $expected]
+    # dc sweep on the grid of ties, each input written so that it reads back as the same double
+    set points [ideal::points $mode]
+    set inputs [ideal::grid $points]
+    set sweep [file join $dir sweep$suffix.u]
+    set channel [open $sweep w]
+    foreach u $inputs { puts $channel [format %.17g $u] }
+    close $channel
+    if {[catch {sndr::read_words [model::run $image $params [file join $dir sweep$suffix.words] [list dc $sweep] "" $mode]} words]} {
+        fail $words
+    }
+    if {[llength $words] != $points} {
+        fail "$mode: the model gave [llength $words] words for $points inputs"
+    }
 
-# sine
-set stimulus [list sine $dbfs $bin $frames]
-if {[catch {sndr::read_words [model::run $image $params [file join $dir sine.words] $stimulus]} sine_words]} {
-    fail $sine_words
-}
-if {[llength $sine_words] != $frames} {
-    fail "the model gave [llength $sine_words] words for $frames frames"
-}
-if {[catch {sndr::analyse $sine_words $bin} result]} {
-    fail $result
-}
-set sqnr [dict get $result sndr_db]
-set script_sqnr [ideal::sqnr $script_levels $dbfs]
+    # the design equation on the same grid
+    lassign [ideal::sweep $points $mode] - expected
+    set dc_mismatches 0
+    foreach word $words reference $expected {
+        if {$word != $reference} { incr dc_mismatches }
+    }
+    set levels [ideal::levels $inputs $words $full_scale]
+    set script_levels [ideal::levels $inputs $expected $full_scale]
 
-# the same sine through the design equation, sampled at the same instants
-set sine_mismatches 0
-foreach word $sine_words reference [cascade::sine_words $dbfs $bin $frames] {
-    if {$word != $reference} { incr sine_mismatches }
-}
+    # sine
+    set stimulus [list sine $dbfs $bin $frames]
+    if {[catch {sndr::read_words [model::run $image $params [file join $dir sine$suffix.words] $stimulus "" $mode]} sine_words]} {
+        fail $sine_words
+    }
+    if {[llength $sine_words] != $frames} {
+        fail "$mode: the model gave [llength $sine_words] words for $frames frames"
+    }
+    if {[catch {sndr::analyse $sine_words $bin $full_scale} result]} {
+        fail "$mode: $result"
+    }
+    set sqnr [dict get $result sndr_db]
+    set script_sqnr [ideal::sqnr $script_levels $dbfs]
 
-puts [format "grid_points = %d" $points]
-puts [format "dc_mismatches = %d" $dc_mismatches]
-puts [format "sine_mismatches = %d" $sine_mismatches]
-puts [format "equation_mismatches = %d" [expr {$dc_mismatches + $sine_mismatches}]]
-puts [format "script_levels = %.3f" $script_levels]
-puts [format "levels = %.3f" $levels]
-puts [format "script_sqnr_db = %.3f" $script_sqnr]
-puts [format "sqnr_db = %.3f" $sqnr]
-puts [format "signal_dbfs = %.3f" [dict get $result signal_dbfs]]
-puts [format "sqnr_gap_db = %.3f" [expr {abs($sqnr - $script_sqnr)}]]
+    # the same sine through the design equation, sampled at the same instants
+    set sine_mismatches 0
+    foreach word $sine_words reference [cascade::mode_sine_words $mode $dbfs $bin $frames] {
+        if {$word != $reference} { incr sine_mismatches }
+    }
+    incr equation_mismatches [expr {$dc_mismatches + $sine_mismatches}]
+
+    puts [format "grid_points%s = %d" $suffix $points]
+    puts [format "dc_mismatches%s = %d" $suffix $dc_mismatches]
+    puts [format "sine_mismatches%s = %d" $suffix $sine_mismatches]
+    puts [format "script_levels%s = %.3f" $suffix $script_levels]
+    puts [format "levels%s = %.3f" $suffix $levels]
+    puts [format "script_sqnr%s_db = %.3f" $suffix $script_sqnr]
+    puts [format "sqnr%s_db = %.3f" $suffix $sqnr]
+    puts [format "signal%s_dbfs = %.3f" $suffix [dict get $result signal_dbfs]]
+    puts [format "sqnr_gap%s_db = %.3f" $suffix [expr {abs($sqnr - $script_sqnr)}]]
+}
+puts [format "equation_mismatches = %d" $equation_mismatches]

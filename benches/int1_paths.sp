@@ -15,7 +15,7 @@ vsupply vdd 0 {vdd}
 
 * bias line into the bias cell; its second output draws its share from the supply
 ibias_line vdd ibias 10u
-xbias ibias ib ib_spare vcmi vdd 0 bias
+xbias ibias ib ib_spare ib3 0 vcmi vdd 0 bias
 vspare vdd ib_spare 0
 
 * phases as in int1_step: cycle k starts at k*tc, P1 from 2.0 to 25.5 ns, P2 from 27.5 to 50.5 ns

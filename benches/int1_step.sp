@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 
 * bias line into the bias cell; its second output draws its share from the supply
 ibias_line vdd ibias 10u
-xbias ibias ib ib_spare vcmi vdd 0 bias
+xbias ibias ib ib_spare ib3 0 vcmi vdd 0 bias
 vspare vdd ib_spare 0
 
 * Phases for cycle k start at k*tc, when CLK rises. P2 falls at 0.5 ns, P1 is high from 2.0 to

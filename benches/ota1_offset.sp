@@ -4,7 +4,7 @@ ota1_offset: input-referred offset of the integrator-1 OTA with its CMFB clocked
 vsupply vdd 0 pwl(0 0 100n {vdd})
 iref vdd ibias 10u
 .include $ROOT/benches/bank.inc
-xbias ibias ib1 ib2 vcmi vdd 0 bias
+xbias ibias ib1 ib2 ib3 0 vcmi vdd 0 bias
 
 * non-overlapping phases at 20 MHz with 1 ns edges, started after the ramp
 vp1 p1_source 0 pulse(0 {vdd} 150n 1n 1n 22n 50n)

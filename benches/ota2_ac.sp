@@ -3,7 +3,7 @@ ota2_ac: ota2 with cmfb2 in the integrating-phase network of integrator 2, diffe
 vsupply vdd 0 {vdd}
 iref vdd ibias 10u
 .include $ROOT/benches/bank.inc
-xbias ibias ib1 ib2 vcmi vdd 0 bias
+xbias ibias ib1 ib2 ib3 0 vcmi vdd 0 bias
 
 * integrating phase held
 vp1 p1 0 0

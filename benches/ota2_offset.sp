@@ -4,7 +4,7 @@ ota2_offset: input-referred offset of ota2 with cmfb2 clocked, unity differentia
 vsupply vdd 0 pwl(0 0 100n {vdd})
 iref vdd ibias 10u
 .include $ROOT/benches/bank.inc
-xbias ibias ib1 ib2 vcmi vdd 0 bias
+xbias ibias ib1 ib2 ib3 0 vcmi vdd 0 bias
 
 * non-overlapping phases at 20 MHz with 1 ns edges, started after the ramp
 vp1 p1_source 0 pulse(0 {vdd} 150n 1n 1n 22n 50n)

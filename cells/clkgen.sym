@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 390 80 390 {}
-L 4 -80 -10 -80 390 {}
-L 4 80 -10 80 390 {}
+L 4 -80 470 80 470 {}
+L 4 -80 -10 -80 470 {}
+L 4 80 -10 80 470 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=CLK dir=in}
 T {CLK} -75 4 0 0 0.2 0.2 {}
@@ -26,6 +26,12 @@ T {MASK1} -75 64 0 0 0.2 0.2 {}
 L 4 -100 90 -80 90 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=MASK2 dir=in}
 T {MASK2} -75 84 0 0 0.2 0.2 {}
+L 4 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=RST3 dir=in}
+T {RST3} -75 104 0 0 0.2 0.2 {}
+L 4 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=MASK3 dir=in}
+T {MASK3} -75 124 0 0 0.2 0.2 {}
 L 4 80 10 100 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=P1 dir=out}
 T {P1} 75 4 0 1 0.2 0.2 {}
@@ -66,22 +72,34 @@ L 4 80 250 100 250 {}
 B 5 97.5 247.5 102.5 252.5 {name=R2B dir=out}
 T {R2B} 75 244 0 1 0.2 0.2 {}
 L 4 80 270 100 270 {}
-B 5 97.5 267.5 102.5 272.5 {name=M1 dir=out}
-T {M1} 75 264 0 1 0.2 0.2 {}
+B 5 97.5 267.5 102.5 272.5 {name=R3 dir=out}
+T {R3} 75 264 0 1 0.2 0.2 {}
 L 4 80 290 100 290 {}
-B 5 97.5 287.5 102.5 292.5 {name=M1B dir=out}
-T {M1B} 75 284 0 1 0.2 0.2 {}
+B 5 97.5 287.5 102.5 292.5 {name=R3B dir=out}
+T {R3B} 75 284 0 1 0.2 0.2 {}
 L 4 80 310 100 310 {}
-B 5 97.5 307.5 102.5 312.5 {name=M2 dir=out}
-T {M2} 75 304 0 1 0.2 0.2 {}
+B 5 97.5 307.5 102.5 312.5 {name=M1 dir=out}
+T {M1} 75 304 0 1 0.2 0.2 {}
 L 4 80 330 100 330 {}
-B 5 97.5 327.5 102.5 332.5 {name=M2B dir=out}
-T {M2B} 75 324 0 1 0.2 0.2 {}
+B 5 97.5 327.5 102.5 332.5 {name=M1B dir=out}
+T {M1B} 75 324 0 1 0.2 0.2 {}
 L 4 80 350 100 350 {}
-B 5 97.5 347.5 102.5 352.5 {name=VDD dir=inout}
-T {VDD} 75 344 0 1 0.2 0.2 {}
+B 5 97.5 347.5 102.5 352.5 {name=M2 dir=out}
+T {M2} 75 344 0 1 0.2 0.2 {}
 L 4 80 370 100 370 {}
-B 5 97.5 367.5 102.5 372.5 {name=VSS dir=inout}
-T {VSS} 75 364 0 1 0.2 0.2 {}
+B 5 97.5 367.5 102.5 372.5 {name=M2B dir=out}
+T {M2B} 75 364 0 1 0.2 0.2 {}
+L 4 80 390 100 390 {}
+B 5 97.5 387.5 102.5 392.5 {name=M3 dir=out}
+T {M3} 75 384 0 1 0.2 0.2 {}
+L 4 80 410 100 410 {}
+B 5 97.5 407.5 102.5 412.5 {name=M3B dir=out}
+T {M3B} 75 404 0 1 0.2 0.2 {}
+L 4 80 430 100 430 {}
+B 5 97.5 427.5 102.5 432.5 {name=VDD dir=inout}
+T {VDD} 75 424 0 1 0.2 0.2 {}
+L 4 80 450 100 450 {}
+B 5 97.5 447.5 102.5 452.5 {name=VSS dir=inout}
+T {VSS} 75 444 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
-T {@name} -40 400 0 0 0.2 0.2 {}
+T {@name} -40 480 0 0 0.2 0.2 {}

@@ -287,20 +287,20 @@ level counts, worst-sign budgets, overrange and line drop computed from the plan
    * - V3
      - Whether 62 dB is reachable in the high-resolution mode turned on the capacitor unit's sigma.
      - B3 amended to the kit's figure, which the model already uses.
-     - Open. It comes with the third stage's model rows.
+     - model_sndr_high_resolution at every corner (model).
    * - V4
      - An 11-bit agreement row fails on today's 0.5 % gain of the transistor codes.
      - A block deck for the stage-1 charge of the input path against the DAC path feeds the model.
-     - The model's input-path parameter; the high-resolution agreement row with the third stage.
+     - The model's input-path parameter; fine_agreement (convert_fine, tt).
    * - V5
      - Stage 3's power-down and wake-up at a mode change corrupt words that are flagged VALID.
      - Stage 3 stays biased until its last decision is latched, and the first word after a wake is not
        VALID.
-     - Open. It comes with the third stage.
+     - decimator_bench (mode changes and wakes); the mode_change run of the modes target.
    * - V6
      - An overranged three-stage word reaches 8224 and would wrap past 8191.
      - The decimator saturates.
-     - Open. It comes with the third stage.
+     - decimator_bench (frames near full scale on both sides).
    * - V7
      - The new benches add about 130 core-minutes to CI.
      - The bank bench runs a few frames. The third stage's converter runs at chosen corners in CI, the
@@ -310,9 +310,9 @@ level counts, worst-sign budgets, overrange and line drop computed from the plan
      - convert gave the bank 250 ns to start.
      - The bank's start-up is shown on its bench, and convert releases RSTN only once the bank has
        settled, printing how long it took.
-     - bank_startup (bank); convert's bank_settle_ns.
+     - bank_startup (refbank_ac); convert's bank_settle_ns.
    * - V9
      - OTA2 will drive Cs3 in phi1, which the ota2 rows do not judge, and scripts/sndr.tcl rejects words
        beyond ±512.
      - Integrator 2's hold and settling with that load, and wider words in the scripts.
-     - Open. It comes with the third stage.
+     - convert_fast and convert_fine print v2_hold_mv; the script tests of the wider words.

@@ -553,6 +553,7 @@ proc blocks::parameters {} {
     variable boltzmann
     variable temp
     variable figures
+    variable sigma
     lassign [ota1] ota1_gain output_noise_uv cs1_noise_uv
     set ota2_gain [ota2]
     set settle [int1_settling]
@@ -560,6 +561,15 @@ proc blocks::parameters {} {
     lassign [comparators lower] comp1_lower comp2_lower
     lassign [int1_ratio] cs1_cf1 cs1
     lassign [int2_ratios] cs2_cf2 cd2_cf2 cr2_cf2
+
+    # Integrator 3 is built from the integrator-2 cells with the same units and ratios, so it
+    # takes ota2's gain and int2's ratios, each ratio with a mismatch draw of its own.
+    # Quantizer 3 is quantizer 2's strongarm pair on the same bank thresholds, and V3 carries
+    # the same Cf and wire load that V2 carries in the comparator deck, so it takes quantizer 2's
+    # simulated trips.
+    foreach plate {cs cd cr} {
+        dict set sigma ${plate}3_cf3 [dict get $sigma ${plate}2_cf2]
+    }
 
     set input_ratio [int1_paths]
 
@@ -589,17 +599,23 @@ proc blocks::parameters {} {
     return [dict create \
         ota1_gain_db [format %.3f $ota1_gain] \
         ota2_gain_db [format %.3f $ota2_gain] \
+        ota3_gain_db [format %.3f $ota2_gain] \
         int1_settle_ns [format %.3f $settle] \
         int1_window_ns $int1_window_ns \
         comp1_upper_mv [format %.2f $comp1_upper] \
         comp1_lower_mv [format %.2f $comp1_lower] \
         comp2_upper_mv [format %.2f $comp2_upper] \
         comp2_lower_mv [format %.2f $comp2_lower] \
+        comp3_upper_mv [format %.2f $comp2_upper] \
+        comp3_lower_mv [format %.2f $comp2_lower] \
         cs1_cf1 [format %.6f $cs1_cf1] \
         input_ratio [format %.6f $input_ratio] \
         cs2_cf2 [format %.6f $cs2_cf2] \
         cd2_cf2 [format %.6f $cd2_cf2] \
         cr2_cf2 [format %.6f $cr2_cf2] \
+        cs3_cf3 [format %.6f $cs2_cf2] \
+        cd3_cf3 [format %.6f $cd2_cf2] \
+        cr3_cf3 [format %.6f $cr2_cf2] \
         noise_uv [format %.2f $noise] \
         noise_seed 1 \
         bank_error_mv_pc [format %.5f $bank_error]]

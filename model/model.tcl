@@ -3,12 +3,14 @@
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable names {
-        ota1_gain_db ota2_gain_db int1_settle_ns int1_window_ns
-        comp1_upper_mv comp1_lower_mv comp2_upper_mv comp2_lower_mv
-        cs1_cf1 cs2_cf2 cd2_cf2 cr2_cf2 noise_uv noise_seed
+        ota1_gain_db ota2_gain_db ota3_gain_db int1_settle_ns int1_window_ns
+        comp1_upper_mv comp1_lower_mv comp2_upper_mv comp2_lower_mv comp3_upper_mv comp3_lower_mv
+        cs1_cf1 cs2_cf2 cd2_cf2 cr2_cf2 cs3_cf3 cd3_cf3 cr3_cf3 noise_uv noise_seed
         input_ratio bank_error_mv_pc
     }
 }
+
+source [file join $model::root scripts cascade.tcl]
 
 proc model::compile {dir} {
     variable root
@@ -20,8 +22,9 @@ proc model::compile {dir} {
 }
 
 # stimulus is either {dc PATH} or {sine DBFS BIN FRAMES}; a dc run can also write its
-# per-cycle decisions
-proc model::run {vvp params words stimulus {decisions ""}} {
+# per-cycle decisions. The mode is one of cascade's modes.
+proc model::run {vvp params words stimulus {decisions ""} {mode specification}} {
+    set pins [dict get [cascade::mode $mode] pins]
     switch [lindex $stimulus 0] {
         dc {
             set plusargs [list +dc=[lindex $stimulus 1]]
@@ -38,7 +41,7 @@ proc model::run {vvp params words stimulus {decisions ""}} {
     }
     file delete $words
     # vvp reports $fatal on stdout with exit status 1
-    if {[catch {exec vvp -n $vvp +params=$params +words=$words {*}$plusargs} output]} {
+    if {[catch {exec vvp -n $vvp +params=$params +words=$words +mode=$pins {*}$plusargs} output]} {
         error "model: the model run failed: $output"
     }
     if {![file exists $words]} {
@@ -50,24 +53,36 @@ proc model::run {vvp params words stimulus {decisions ""}} {
     return $words
 }
 
-# frame number -> {d1[1..16] d2[2..17]}
+# Frame number -> {d1[1..16] d2[2..17]} from a two-stage file, whose first line is
+# "frames N", or {d1[1..M] d2[2..M+1] d3[3..M+2]} from a three-stage one, whose first line is
+# "frames N stages 3 osr M".
 proc model::read_decisions {path} {
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    if {![regexp {^frames\s+(\d+)$} [lindex $lines 0] -> count]} {
-        error "model: $path does not start with a line 'frames N'"
+    set header [lindex $lines 0]
+    if {[regexp {^frames\s+(\d+)$} $header -> count]} {
+        set stages 2
+        set osr 16
+    } elseif {[regexp {^frames\s+(\d+)\s+stages\s+3\s+osr\s+(\d+)$} $header -> count osr]} {
+        set stages 3
+    } else {
+        error "model: $path does not start with a line 'frames N' or 'frames N stages 3 osr M'"
     }
     set result [dict create]
     foreach line [lrange $lines 1 end] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 33} {
+        if {[llength $fields] != $stages * $osr + 1} {
             error "model: $path holds a line of [llength $fields] fields: $line"
         }
         foreach field $fields {
             if {![string is integer -strict $field]} { error "model: $path holds $field in: $line" }
         }
-        dict set result [lindex $fields 0] [list [lrange $fields 1 16] [lrange $fields 17 32]]
+        set decisions [list]
+        for {set stage 0} {$stage < $stages} {incr stage} {
+            lappend decisions [lrange $fields [expr {$stage * $osr + 1}] [expr {($stage + 1) * $osr}]]
+        }
+        dict set result [lindex $fields 0] $decisions
     }
     if {[dict size $result] != $count} {
         error "model: $path holds [dict size $result] frames of $count"

@@ -1,12 +1,15 @@
 # SNDR of a coherent sine in a record of words
-# usage: tclsh scripts/sndr.tcl WORDSFILE BIN
+# usage: tclsh scripts/sndr.tcl WORDSFILE BIN [MODE]
 # the words file holds a line "words N" and then N lines of one signed word each; N is a
 # power of two and BIN, the sine's cycles in the record, is odd, so the sine is coherent and
 # no window is applied. The signal is bin BIN alone; noise and distortion are every other
-# bin from 1 to N/2, with DC left out.
+# bin from 1 to N/2, with DC left out. MODE (specification unless given) sets the full scale
+# that signal_dbfs refers to.
+
+source [file join [file dirname [info script]] cascade.tcl]
 
 namespace eval sndr {
-    variable word_limit 512
+    variable word_limit 8192
 }
 
 proc sndr::read_words {path} {
@@ -30,7 +33,7 @@ proc sndr::read_words {path} {
             error "sndr: $path line $number is not one integer word: $line"
         }
         if {$line < -$word_limit || $line >= $word_limit} {
-            error "sndr: $path line $number holds $line, outside the 10-bit word"
+            error "sndr: $path line $number holds $line, outside the 14-bit word"
         }
         lappend words $line
     }
@@ -128,11 +131,13 @@ proc sndr::analyse {words bin {full_scale 408}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: sndr.tcl WORDSFILE BIN"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: sndr.tcl WORDSFILE BIN [MODE]"
         exit 2
     }
-    if {[catch {sndr::analyse [sndr::read_words [lindex $argv 0]] [lindex $argv 1]} result]} {
+    lassign $argv path bin mode
+    if {$mode eq ""} { set mode specification }
+    if {[catch {sndr::analyse [sndr::read_words $path] $bin [cascade::full_scale $mode]} result]} {
         puts stderr $result
         exit 1
     }

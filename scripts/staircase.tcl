@@ -1,12 +1,13 @@
 # staircase: DC codes against their inputs, errors on the 9-bit scale
-# usage: tclsh scripts/staircase.tcl CODEFILE
-# the code file holds a line "inputs N" and then N lines "VIN CODE" (volts, signed word)
+# usage: tclsh scripts/staircase.tcl CODEFILE [MODE]
+# the code file holds a line "inputs N" and then N lines "VIN CODE" (volts, signed word of the
+# mode, specification unless given)
 
 source [file join [file dirname [info script]] cascade.tcl]
 
 namespace eval staircase {}
 
-proc staircase::read_codes {path} {
+proc staircase::read_codes {path {mode specification}} {
     if {![file readable $path]} {
         error "staircase: cannot read $path"
     }
@@ -18,6 +19,7 @@ proc staircase::read_codes {path} {
     if {![regexp {^inputs\s+(\d+)\s*$} $header -> count] || $count < 1} {
         error "staircase: $path does not start with a line 'inputs N'"
     }
+    set full_scale [cascade::full_scale $mode]
     set pairs [list]
     set number 1
     foreach line [lrange $lines 1 end] {
@@ -29,8 +31,8 @@ proc staircase::read_codes {path} {
         if {![string is double -strict $vin] || ![string is integer -strict $code]} {
             error "staircase: $path line $number is not numeric: $line"
         }
-        if {abs($code) > $cascade::levels} {
-            error "staircase: $path line $number has code $code outside +/-$cascade::levels"
+        if {abs($code) > $full_scale} {
+            error "staircase: $path line $number has code $code outside +/-$full_scale"
         }
         lappend pairs $vin $code
     }
@@ -41,10 +43,10 @@ proc staircase::read_codes {path} {
 }
 
 # signed errors, and the largest magnitude
-proc staircase::errors {pairs} {
+proc staircase::errors {pairs {mode specification}} {
     set result [list]
     foreach {vin code} $pairs {
-        lappend result [cascade::error_lsb9 $vin $code]
+        lappend result [cascade::error_lsb9 $vin $code $mode]
     }
     return $result
 }
@@ -57,8 +59,8 @@ proc staircase::worst {errors} {
     return $worst
 }
 
-proc staircase::report {pairs} {
-    set errors [errors $pairs]
+proc staircase::report {pairs {mode specification}} {
+    set errors [errors $pairs $mode]
     set index 1
     foreach {vin code} $pairs error $errors {
         puts [format "code%d = %d" $index $code]
@@ -69,11 +71,13 @@ proc staircase::report {pairs} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: staircase.tcl CODEFILE"
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: staircase.tcl CODEFILE [MODE]"
         exit 2
     }
-    if {[catch {staircase::report [staircase::read_codes [lindex $argv 0]]} message]} {
+    lassign $argv path mode
+    if {$mode eq ""} { set mode specification }
+    if {[catch {staircase::report [staircase::read_codes $path $mode] $mode} message]} {
         puts stderr $message
         exit 1
     }

@@ -107,6 +107,13 @@ check "missing code file" {
 check "code out of range" {
     staircase::read_codes [codes_file {0.1 409}]
 } "error: *outside*"
+check "high-resolution codes against their own scale" {
+    set pairs [staircase::read_codes [codes_file {0.72 6609 -0.72 -6610}] high_resolution]
+    lmap error [staircase::errors $pairs high_resolution] { format %.3f $error }
+} {-0.021 -0.014}
+check "high-resolution code out of range" {
+    staircase::read_codes [codes_file {0.1 7345}] high_resolution
+} "error: *outside +/-7344"
 
 # SNDR of a coherent sine: a tone 40 dB below the sine, and a rounded sine whose
 # error of 1/12 code squared gives 10 log10(6 A^2)
@@ -152,6 +159,21 @@ check "even bin is not coherent" {
 check "record not a power of two" {
     sndr::analyse [lrepeat 100 0] 13
 } "error: *not a power of two*"
+check "14-bit words are read" {
+    set path [file join [pwd] build tests wide.words]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "words 3\n-8191\n7344\n8191"
+    close $channel
+    sndr::read_words $path
+} {-8191 7344 8191}
+check "word beyond 14 bits" {
+    set path [file join [pwd] build tests wider.words]
+    set channel [open $path w]
+    puts $channel "words 2\n12\n8192"
+    close $channel
+    sndr::read_words $path
+} "error: *outside the 14-bit word"
 
 # ideal levels and SQNR: the grid decides whether the ties are reached
 check "ideal levels on 4001 points" {
@@ -167,6 +189,79 @@ check "design equation sine against the ideal SQNR" {
     near [dict get [sndr::analyse [cascade::sine_words -1 13 4096] 13] sndr_db] 52.97 0.5
 } ok
 
+# three-stage modes of the design equation
+check "full scale of each mode" {
+    lmap mode {specification high_resolution high_speed} {
+        list [cascade::full_scale $mode] [cascade::mode_convert $mode 1.0] [cascade::mode_convert $mode -1.0]
+    }
+} {{408 408 -408} {7344 7344 -7344} {1080 1080 -1080}}
+check "specification mode equals the two-stage equation" {
+    set differing 0
+    for {set step -100} {$step <= 100} {incr step} {
+        set vin [expr {$step * 0.0071}]
+        if {[cascade::mode_convert specification [expr {$vin / 0.8}]] != [cascade::convert $vin]} { incr differing }
+    }
+    set differing
+} 0
+check "three-stage word and final residue read a held input exactly" {
+    set results [list]
+    foreach osr {16 8} {
+        set full_scale [expr {9 * ($osr + 2) * ($osr + 1) * $osr / 6}]
+        foreach u {0.9 0.3 -0.45 0.123} {
+            lassign [cascade::modulate_three_samples [lrepeat $osr $u]] d1 d2 d3
+            set v1 0.0
+            set v2 0.0
+            set v3 0.0
+            for {set n 1} {$n <= $osr + 1} {incr n} {
+                if {$n >= 2} {
+                    set v3 [expr {$v3 + 1.5 * ($v2 - [lindex $d2 $n-1]) - [lindex $d3 $n-2]}]
+                }
+                if {$n <= $osr} {
+                    set v1 [expr {$v1 + $u - ($n == 1 ? 0 : [lindex $d1 $n-2])}]
+                    set v2 [expr {$v2 + 1.5 * ($v1 - [lindex $d1 $n-1]) - [lindex $d2 $n-1]}]
+                }
+            }
+            set residue [expr {$v3 - [lindex $d3 end]}]
+            lappend results [near [expr {[cascade::word_three $d1 $d2 $d3] + 4 * $residue}] [expr {$full_scale * $u}] 1e-9]
+        }
+    }
+    set results
+} {ok ok ok ok ok ok ok ok}
+check "overranged three-stage word saturates" {
+    lassign [cascade::modulate_three_samples [lrepeat 16 2.0]] d1 d2 d3
+    list [cascade::word_three $d1 $d2 $d3] [cascade::mode_convert high_resolution 2.0] [cascade::mode_convert high_resolution -2.0]
+} {8224 8191 -8191}
+check "unknown mode" {
+    cascade::full_scale fast
+} "error: *unknown mode fast*"
+check "ideal levels of each mode on its grid of ties" {
+    lmap mode {specification high_resolution high_speed} { format %.3f [ideal::mode_levels $mode] }
+} {408.000 3672.000 540.000}
+check "grid sizes" {
+    lmap mode {specification high_resolution high_speed} { ideal::points $mode }
+} {817 14689 2161}
+check "high-resolution levels on a grid that misses ties" {
+    format %.1f [ideal::mode_levels high_resolution 14687]
+} 3672.5
+check "high-speed word without the last stage-3 decision loses levels" {
+    set inputs [ideal::grid [ideal::points high_speed]]
+    set words [list]
+    foreach u $inputs {
+        lassign [cascade::mode_decisions high_speed [lrepeat 8 $u]] d1 d2 d3
+        lappend words [cascade::word_three $d1 $d2 [lreplace $d3 end end 0]]
+    }
+    set levels [ideal::levels $inputs $words 1080]
+    expr {$levels < 400 ? "fewer" : "not fewer: $levels"}
+} fewer
+check "design equation at -1 dBFS, bin 1021, in the three-stage modes" {
+    lmap mode {high_resolution high_speed} target {71.7 55.1} {
+        near [dict get [sndr::analyse [cascade::mode_sine_words $mode -1 1021 4096] 1021 [cascade::full_scale $mode]] sndr_db] $target 0.05
+    }
+} {ok ok}
+check "three-stage sine level in dBFS of its own mode" {
+    near [dict get [sndr::analyse [cascade::mode_sine_words high_speed -1 13 256] 13 [cascade::full_scale high_speed]] signal_dbfs] -1.0 0.05
+} ok
+
 # device area: 2 + 6 + 20 um2 a pair, four pairs
 check "device area of a known netlist" {
     area::load $cases/area.spice
@@ -180,8 +275,8 @@ check "area with an unparsed width" {
     area::of odd
 } "error: *w = {w} is not a number"
 
-# sequencer and decimator in Icarus; the first directed frame needs d2[17]
-check "decimator words against the design equation" {
+# sequencer and decimator in Icarus, in blocks of each mode with a wake between some of them
+check "decimator words against the design equations" {
     set image [file join $root build tests tb_decimator.vvp]
     file mkdir [file dirname $image]
     exec iverilog -g2012 -Wall -s tb_decimator -o $image {*}[glob [file join $root rtl *.sv]] 2>@1
@@ -190,7 +285,7 @@ check "decimator words against the design equation" {
         error "no summary in the bench log"
     }
     list $words $failures
-} {201 0}
+} {139 0}
 
 # real-number model with ideal blocks against the design equation
 source [file join $root model model.tcl]
@@ -198,7 +293,7 @@ source [file join $root model blocks.tcl]
 set model_dir [file join $root build tests model]
 file mkdir $model_dir
 set model_image ""
-proc model_words {params stimulus {decisions ""}} {
+proc model_words {params stimulus {decisions ""} {mode specification}} {
     global model_dir model_image root
     if {$model_image eq ""} { set model_image [model::compile $model_dir] }
     if {[file exists $params]} {
@@ -207,7 +302,7 @@ proc model_words {params stimulus {decisions ""}} {
         set ideal [model::read_params [file join $root model ideal.params]]
         set path [model::write_params [file join $model_dir trial.params] [dict merge $ideal $params]]
     }
-    sndr::read_words [model::run $model_image $path [file join $model_dir trial.words] $stimulus $decisions]
+    sndr::read_words [model::run $model_image $path [file join $model_dir trial.words] $stimulus $decisions $mode]
 }
 proc dc_inputs {values} {
     global model_dir
@@ -233,9 +328,65 @@ check "model decisions of dc frames against the design equation" {
     }
     set result
 } {1 1 1}
+check "model sine in the three-stage modes samples where the design equation does" {
+    lmap mode {high_resolution high_speed} {
+        set words [model_words [file join $root model ideal.params] [list sine -1 13 64] "" $mode]
+        expr {$words eq [cascade::mode_sine_words $mode -1 13 64] ? "same" : "differs"}
+    }
+} {same same}
+check "model decisions of dc frames in the three-stage modes against the design equation" {
+    set values {0.9 -0.6425 0.129 1.3}
+    set path [file join $model_dir trial.decisions]
+    set result [list]
+    foreach mode {high_resolution high_speed} {
+        set words [model_words [file join $root model ideal.params] [list dc [dc_inputs $values]] $path $mode]
+        set decisions [model::read_decisions $path]
+        set osr [dict get [cascade::mode $mode] osr]
+        foreach u $values frame {1 2 3 4} word $words {
+            lassign [cascade::mode_decisions $mode [lrepeat $osr $u]] d1 d2 d3
+            set same [expr {[dict get $decisions $frame] eq [list $d1 [lrange $d2 1 end] [lrange $d3 1 end]]}]
+            lappend result [expr {$same && $word == [cascade::mode_word $mode [list $d1 $d2 $d3]]}]
+        }
+    }
+    set result
+} {1 1 1 1 1 1 1 1}
+check "model word saturates at 14 bits" {
+    set words [model_words [file join $root model ideal.params] [list dc [dc_inputs {2.0 -2.0 0.5}]] "" high_resolution]
+    expr {$words eq [list 8191 -8191 [cascade::mode_convert high_resolution 0.5]] ? "saturated" : $words}
+} saturated
+check "mode pins 11 read as the specification mode" {
+    set words [model_words [file join $root model ideal.params] [list sine -1 13 64] "" specification]
+    set image [model::compile $model_dir]
+    exec vvp -n $image +params=[file join $root model ideal.params] +words=[file join $model_dir pins.words] \
+        +mode=3 +sine_dbfs=-1 +sine_bin=13 +frames=64
+    expr {[sndr::read_words [file join $model_dir pins.words]] eq $words ? "same" : "differs"}
+} same
+check "mode pins out of range" {
+    set image [model::compile $model_dir]
+    exec vvp -n $image +params=[file join $root model ideal.params] +words=[file join $model_dir pins.words] \
+        +mode=4 +sine_dbfs=-1 +sine_bin=13 +frames=64
+} "error: *not a value of the two mode pins*"
+check "slow OTA3 costs the high-resolution mode more than the others" {
+    set loss [list]
+    foreach mode {specification high_resolution} full_scale {408 7344} {
+        set ideal [dict get [sndr::analyse [model_words [file join $root model ideal.params] [list sine -1 13 256] "" $mode] 13 $full_scale] sndr_db]
+        set slow [dict get [sndr::analyse [model_words {ota3_gain_db 20} [list sine -1 13 256] "" $mode] 13 $full_scale] sndr_db]
+        lappend loss [expr {$ideal - $slow}]
+    }
+    lassign $loss specification high_resolution
+    list [expr {$specification == 0 ? "none" : $specification}] [expr {$high_resolution > 1 ? "lower" : $high_resolution}]
+} {none lower}
 check "garbled decisions file" {
     model::read_decisions $cases/garbled.decisions
 } "error: *holds x in*"
+check "three-stage decisions line of the wrong length" {
+    set path [file join $model_dir short.decisions]
+    set channel [open $path w]
+    puts $channel "frames 1 stages 3 osr 8"
+    puts $channel "1 [lrepeat 23 0]"
+    close $channel
+    model::read_decisions $path
+} "error: *line of 24 fields*"
 check "weak input path lowers the code" {
     list [model_words {} [list dc [dc_inputs 0.9]]] [model_words {input_ratio 0.99} [list dc [dc_inputs 0.9]]]
 } {368 363}

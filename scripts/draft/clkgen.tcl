@@ -4,6 +4,8 @@ port RST1 in
 port RST2 in
 port MASK1 in
 port MASK2 in
+port RST3 in
+port MASK3 in
 port P1 out
 port P1B out
 port P2 out
@@ -17,10 +19,14 @@ port R1 out
 port R1B out
 port R2 out
 port R2B out
+port R3 out
+port R3B out
 port M1 out
 port M1B out
 port M2 out
 port M2B out
+port M3 out
+port M3B out
 port VDD io
 port VSS io
 proc inv {name in out wn wp l why} {
@@ -91,7 +97,7 @@ inv MD2 p2n P2 4 10 0.15 {drives 250 fF under 0.5 ns at ss_cold}
 inv CC P2 CKC 1 2.4 0.15 {drives 60 fF of comparator clock}
 
 # reset flip-flops on the falling edge of p1
-foreach i {1 2} {
+foreach i {1 2 3} {
     inv RI$i RST$i rin$i 0.42 0.84 0.15 {input buffer, minimum}
     latch RM$i rin$i rmid$i p1m p1n
     latch RS$i rmid$i rq$i p1n p1m
@@ -101,7 +107,7 @@ foreach i {1 2} {
 }
 
 # mask latches, transparent in phase 1
-foreach i {1 2} {
+foreach i {1 2 3} {
     inv KI$i MASK$i kin$i 0.42 0.84 0.15 {input buffer, minimum}
     latch KL$i kin$i kq$i p1m p1n
     inv KO$i kq$i M${i}B 1 2.4 0.15 {drives 60 fF}

@@ -1,0 +1,122 @@
+Conversion modes
+================
+
+A third cascaded stage integrates the stage-2 quantization error through 1.5, as stage 2 does for
+stage 1, and opens two modes beside the specification's. The mode pins MODE1 and MODE0 are read at
+the frame boundary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - MODE1, MODE0
+     - Stages, M
+     - Frame
+     - Rate
+     - Word
+     - Ideal levels
+   * - specification
+     - 00 (11 reads as 00)
+     - 2, 16
+     - 17 cycles
+     - 1.176 MS/s
+     - N, -408 .. +408
+     - 408
+   * - high resolution
+     - 01
+     - 3, 16
+     - 17 cycles
+     - 1.176 MS/s
+     - N3, -7344 .. +7344
+     - 3672
+   * - high speed
+     - 10
+     - 3, 8
+     - 9 cycles
+     - 2.222 MS/s
+     - N3, -1080 .. +1080
+     - 540
+
+In the three-stage modes the decimator forms
+
+.. math::
+
+   N_3 = 9 \sum_{k=1}^{M} \binom{M+2-k}{2} d_1[k] + 6 \sum_{n=2}^{M+1} (M+2-n)\, d_2[n]
+         + 4 \sum_{m=3}^{M+2} d_3[m]
+
+with three cascaded accumulators on d1, two on d2 and one on d3. The full scale is 9 C(M+2, 3)
+counts and one level is 4 counts. CODE[13:0] is sign-extended in every mode and saturates at
+±8191, because an overranged three-stage word can reach 8224.
+
+Stage 3
+-------
+
+Integrator 3 is the integrator-2 cell as it is (spice/int2.spice, OTA2, CMFB2 and the same
+6 : 3 : 2 : 4 array of 25 fF units). It samples V2 on Cs3 in φ1, takes d2 back through Cd3 and d3
+through Cr3 in φ2, and quantizer 3 is the same StrongARM pair on the bank's thresholds. Its errors
+are divided by the gain of the two stages before it, so a smaller copy would do, but the same cell
+keeps the ota2 rows valid for OTA3: its φ2 load is the same and its output drives no further stage.
+
+Stage 3's resets follow stage 2's by one cycle. RST3 comes in cycle 2 and MASK3 in cycle 3, and the
+clock generator retimes them with the same flip-flop and latch as the other two. The last decision
+d3[M+2] is taken after φ2 of cycle 1 of the next frame and registered in cycle 2, so a three-stage
+word appears with VALID one cycle later than a two-stage word.
+
+In the specification mode stage 3 has no bias. The bias cell's stage-3 mirror reaches OTA3 through
+a switch on ON3, and a PMOS pulls OTA3's bias diode to VDD while ON3 is low, so every OTA3 mirror is
+off, and RST3 holds the outputs shorted and the virtual grounds at VCMI. ON3 rises with the first
+three-stage frame and falls after cycle 2 of the frame after the last one, once d3[M+2] is latched.
+
+Stage 3's common-mode loop corrects about a quarter of an error a cycle, so the first three-stage
+word after a wake from power-down, and the first after a reset, are not flagged VALID.
+
+OTA2 now drives Cs3 in every φ1, while it holds V2. convert_fast and convert_fine print v2_hold_mv,
+the largest change of V2 over a φ1 across the frames.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 32 28
+
+   * - Row
+     - Limit
+     - Figure
+     - Bench, corner, source
+   * - fast_dc_codes
+     - ≤ 4 LSB
+     - 0.474 LSB (tt)
+     - convert_fast, extracted core, on the bank
+   * - fast_words
+     - 0
+     - 0 (tt)
+     - convert_fast
+   * - model_sndr_high_resolution
+     - ≥ 62 dB
+     - 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed (pending)
+     - model, that corner's blocks with three-sigma terms
+   * - model_sndr_high_speed
+     - ≥ 51 dB
+     - 53.41 (tt), 53.55 (ss_cold), 52.72 (ss_hot), 52.42 dB (ff_hot)
+     - model, as above
+   * - ideal_levels_high_resolution
+     - 3672
+     - 3672.000
+     - ideal, model with ideal blocks, 14689-point DC sweep
+   * - ideal_levels_high_speed
+     - 540
+     - 540.000
+     - ideal, model with ideal blocks, 2161-point DC sweep
+
+In the high-speed mode at tt the eight DC words are ±970, ±695, ±416 and ±139 against the model's
+±972, ±695, ±416 and ±139 (1.481 mV apart at most), 48 of 192 per-cycle decisions differ from the
+model's, V2 moves by at most 0.738 mV over a φ1, and the column draws 1.010 mW, 1.047 mW with its
+share of the bank (convert_fast, tt, extracted core).
+
+The high-resolution model row is missed. With every block term at its worst sign the mode gives
+60.73 dB at tt, and the bank's data-dependent reference error alone costs about 9 dB: without it the
+same run gives 69.67 dB (model bench, tt, one term at a time set back to ideal). The stage-2 ratios
+cost about 0.3 dB, the stage-1 and stage-2 comparator offsets 0.2 to 0.26 dB each and the noise
+estimate 0.17 dB, and every stage-3 term less than 0.1 dB. The row waits on the same bank as
+band_shift (doc/bank.rst).
