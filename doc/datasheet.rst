@@ -6,7 +6,10 @@ built on SKY130. Two first-order switched-capacitor incremental stages are casca
 with a 3-level quantizer, at an oversampling ratio of 16. A 20 MHz clock gives 16 integrating cycles
 and one reset cycle a conversion, so a word is delivered every 17 clock cycles, at 1.176 MS/s. The
 input is integrated while it moves, with no sample-and-hold in front of the converter, and the
-decimator's triangular weighting sets the signal response.
+decimator's triangular weighting sets the signal response. A third stage opens a high-resolution
+mode (3672 levels at the same rate) and a high-speed mode (540 levels at 2.222 MS/s), chosen by the
+pins MODE1 and MODE0 (doc/modes.rst). This datasheet describes the specification mode unless a
+section names another.
 
 .. code-block:: text
 
@@ -18,7 +21,7 @@ decimator's triangular weighting sets the signal response.
                   |    | quant1|   |   | | quant2|
                   |    +-------+   |   | +-------+
                   |   d1  |  |     |   |  d2 |
-                  +-------+  +-----+   +-----+-------> decimator --> CODE[9:0], VALID
+                  +-------+  +-----+   +-----+-------> decimator --> CODE[13:0], VALID
                 dac1          dac2 (d1)  dac2 (d2)        ^
                                                           |
     CLK --> clkgen (phi1, phi2, early phases) <-- sequencer (RST1, RST2, MASK1, MASK2)
@@ -51,7 +54,10 @@ Blocks
    * - int2
      - OTA2, CMFB2, capacitor array, switches, two DACs
      - stage-2 integrator, Cs2 : Cd2 : Cr2 : Cf2 = 6 : 3 : 2 : 4 in 25 fF units
-   * - quant1, quant2
+   * - int3
+     - the int2 cell, on its own bias line with an enable
+     - stage-3 integrator of the three-stage modes, unbiased in the specification mode
+   * - quant1, quant2, quant3
      - two StrongARM comparators with set-reset latches each
      - 3-level quantizers on the bank's thresholds, ±(REFP - REFN) / 4 differential
    * - clkgen
@@ -59,10 +65,10 @@ Blocks
      - φ1, φ2, early φ1e and φ2e and their complements, retimed RST and MASK
    * - bias
      - mirrors and a common-mode divider
-     - bias currents of both OTAs from IBIAS, and VCMI
+     - bias currents of the three OTAs from IBIAS, the stage-3 enable, and VCMI
    * - sequencer, decimator
      - synthesised logic
-     - 17-cycle counter, resets and masks, weighted accumulators
+     - 17- or 9-cycle counter, mode register, resets and masks, cascaded accumulators
    * - refbank (shared)
      - three regulators, threshold ladder, bank decoupling
      - REFP, REFN, VCM, THH and THL for 64 columns (doc/bank.rst)
@@ -100,16 +106,20 @@ Pins
    * - RSTN
      - digital input
      - synchronous reset of the sequencer and decimator, active low
-   * - CODE[9:0]
+   * - MODE1, MODE0
+     - digital input
+     - 00 specification, 01 high resolution, 10 high speed, 11 read as 00; read at the frame boundary,
+       with the same timing budget as RSTN
+   * - CODE[13:0]
      - digital output
-     - word N in two's complement
+     - word N or N3 in two's complement, sign-extended in every mode, saturating at ±8191
    * - VALID
      - digital output
      - high for one clock cycle while CODE holds a new word
-   * - D1P, D1N, D2P, D2N
+   * - D1P, D1N, D2P, D2N, D3P, D3N
      - digital output
      - quantizer decisions (above the upper threshold, below the lower one), for test
-   * - V1P, V1N, V2P, V2N
+   * - V1P, V1N, V2P, V2N, V3P, V3N
      - analog output
      - integrator outputs, for test only; any load adds to the integrators' own
 
@@ -144,6 +154,13 @@ The last stage-2 decision d2[17] is taken after φ2 of cycle 0 and registered in
 frame, so the word of a frame appears with VALID at the falling edge of CLK in cycle 1 of the next
 frame, 17 cycles (850 ns) after the falling edge at which stage 1 samples u[0]. After RSTN is released the first word
 follows the first complete frame.
+
+In the three-stage modes stage 3 is reset in φ2 of cycle 2 and φ1 of cycle 3 and takes d3 forced
+to 0 in cycle 3. Its last decision d3[M+2] is registered in cycle 2 of the next frame, so the word
+appears with VALID at the falling edge of CLK in cycle 2. The high-speed frame has 9 cycles, of which
+8 integrate. The first three-stage word after a reset or after a two-stage frame is not flagged
+VALID, because stage 3's common-mode loop is still settling after its bias returns, and CODE keeps
+its last value until the next flagged word.
 
 Results
 -------
@@ -231,8 +248,8 @@ schematic alone, the real-number model, or the logic in Icarus or the OpenROAD f
      - ideal, model with ideal blocks, -1 dBFS at bin 13 of 4096
    * - decimator_bench
      - 0
-     - 0 failures in 535 words
-     - decimator, RTL against the model in Icarus
+     - 0 failures over 446 frames in every mode, with mode changes, wakes and saturation
+     - decimator, RTL against the design equations in Icarus, at d9bce7f
    * - decimator_reset
      - 0
      - 0 unknown outputs over 387 checked edges
@@ -259,8 +276,10 @@ schematic alone, the real-number model, or the logic in Icarus or the OpenROAD f
      - refbank_ac, every corner, schematic
    * - band_shift
      - ≤ 0.25 LSB
-     - 1.685 LSB at tt, missed
-     - bank, schematic (doc/bank.rst)
+     - 1.757 LSB at tt, missed
+     - bank, schematic (doc/bank.rst), at 2157ce1
+
+The rows of the three-stage modes are in doc/modes.rst.
 
 The stretch row model_sndr_stretch gates nothing and is missed at ss_cold and ss_hot. At those
 corners the comparators trip 44 and 34 mV inside their nominal ±0.2 V, of which 20 mV is the
@@ -343,7 +362,13 @@ sequencer and decimator run in d_cosim there and draw nothing.
      - 0.042
      - 0.981
 
-The logic adds 143 µW at the kit's typical Liberty corner (25 C, 1.8 V). That figure is OpenSTA's
+The table comes from convert at commit 5553925, before the third stage. With stage 3 in place and
+unbiased, the specification mode at tt draws 0.826 mW in the column and 0.863 mW with the bank's share
+(convert, tt, at d9bce7f). The 21 µW more come from stage 3's switch gates on the clock phases and
+from quantizer 3, whose comparators are still clocked; stage 3's OTA draws nothing. The high-speed
+mode at tt draws 1.010 mW in the column and 1.047 mW with the bank's share (convert_fast, tt).
+
+The logic adds 659 µW at the kit's typical Liberty corner (25 C, 1.8 V), 143 µW before the third stage. That figure is OpenSTA's
 estimate with its default switching activity, not a simulation, and the flow reports it at that one
 corner only.
 
@@ -360,19 +385,21 @@ Area
      - 23025
      - drawn layout, 116 by 201 µm
    * - sequencer and decimator
-     - 3199 in cells, 6277 of core at 50% placement density
+     - 7694 in cells, 16583 of core on a 150 by 150 µm die
      - OpenROAD flow on sky130hd
    * - rest of the analog core
-     - 30500 (estimate)
+     - 27000 (estimate)
      - device area times the drawn core's ratio
    * - total
-     - about 59800 (estimate), with the logic counted at its core area
+     - about 66600 (estimate), with the logic counted at its core area
      -
 
-The rest of the analog core is not drawn. Its device area (``make area``) is the sum of W × L over
-its transistors, MIM capacitors and poly resistors: 4842 µm², of which the threshold ladder takes
-2048 µm² and the bias cell 1205 µm². The drawn core covers 23025 µm² for 3661 µm² of devices, a ratio
-of 6.29 for guard rings, dummies and wiring, and the estimate applies the same ratio to the rest.
+The rest of the analog core is not drawn. Its device area (``make area`` at d9bce7f) is the sum of
+W × L over its transistors, MIM capacitors and poly resistors: 4296 µm², of which stage 3 takes
+1424 µm² and the bias cell 1245 µm² (the threshold ladder has moved into the shared bank). The drawn
+core covers 23025 µm² for 3661 µm² of devices, a ratio of 6.29 for guard rings, dummies and wiring,
+and the estimate applies the same ratio to the rest. The logic's figures come from the flow at
+d9bce7f (``make flow``).
 
 Plots
 -----
@@ -409,8 +436,8 @@ Verification
 ``bash .ci/run`` builds the netlists, the logic and the core layout from source, runs the Tcl and
 Icarus tests of the project's own scripts (tests/run.tcl), and then ``signoff run`` on
 signoff/antova.toml and signoff/int1_core.toml. Every item not yet met stands in signoff/pending,
-which CI prints. In the recorded run both configurations ended SIGNOFF PASS and the list was empty.
-Four planted faults, each a patch applied to a copy, must be caught:
+which CI prints. The README records the last CI run and the rows that stand open on that list.
+Six planted faults, each a patch applied to a copy, must be caught:
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +451,11 @@ Four planted faults, each a patch applied to a copy, must be caught:
    * - the integrator-1 core drawn without the via that lands CMGATE on the sink gates
      - lvs of int1_core
    * - the decimator's stage-2 weight of 1 in place of 2
-     - decimator_bench (378 failures)
+     - decimator_bench (176 failures)
+   * - the decimator's stage-3 weight of 3 in place of 4
+     - decimator_bench (104 failures)
+   * - the bank's REFP buffer without its compensation
+     - bank_pm (16.5° at tt)
 
-Longer runs are make targets outside CI: ``make mismatch`` (doc/mismatch.rst), ``make crossings``
+Longer runs are make targets outside CI: ``make modes`` (doc/modes.rst), ``make mismatch`` (doc/mismatch.rst), ``make crossings``
 (doc/crossings.rst), ``make flow``, ``make area`` and ``make plots``.

@@ -86,12 +86,20 @@ Results
      - Bench, corner, source
    * - fast_dc_codes
      - ≤ 4 LSB
-     - 0.474 LSB (tt)
+     - 0.305 (ss_cold), 0.474 (ff_hot) LSB; 0.474 LSB at tt
      - convert_fast, extracted core, on the bank
    * - fast_words
      - 0
-     - 0 (tt)
+     - 0 at ss_cold, ff_hot and tt
      - convert_fast
+   * - fine_agreement
+     - ≤ 1.56 mV
+     - 0.871 mV (tt)
+     - convert_fine against the model with the same run's blocks, extracted core, on the bank
+   * - fine_words
+     - 0
+     - 0 (tt)
+     - convert_fine
    * - model_sndr_high_resolution
      - ≥ 62 dB
      - 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed (pending)
@@ -109,6 +117,17 @@ Results
      - 540.000
      - ideal, model with ideal blocks, 2161-point DC sweep
 
+In the high-resolution mode at tt the eight DC words are ±6609, ±4722, ±2832, 942 and -946 against
+the model's ±6607, ±4726, ±2840 and ±946, within 0.871 mV of input, and within 0.078 LSB of the
+inputs. 117 of 384 per-cycle decisions differ from the model's, V2 moves by at most 0.739 mV over a
+φ1, and the column draws 1.009 mW, 1.046 mW with its share of the bank (convert_fine, tt, extracted
+core, at d9bce7f).
+
+CI runs convert_fast at ss_cold and ff_hot and convert_fine at tt. The other corners are
+``make modes``, which also runs the change of mode below. The tt run of convert_fast was made by hand
+at d9bce7f with the same bench; ss_hot of convert_fast and ss_cold, ss_hot and ff_hot of convert_fine
+have not been run yet.
+
 In the high-speed mode at tt the eight DC words are ±970, ±695, ±416 and ±139 against the model's
 ±972, ±695, ±416 and ±139 (1.481 mV apart at most), 48 of 192 per-cycle decisions differ from the
 model's, V2 moves by at most 0.738 mV over a φ1, and the column draws 1.010 mW, 1.047 mW with its
@@ -120,3 +139,116 @@ same run gives 69.67 dB (model bench, tt, one term at a time set back to ideal).
 cost about 0.3 dB, the stage-1 and stage-2 comparator offsets 0.2 to 0.26 dB each and the noise
 estimate 0.17 dB, and every stage-3 term less than 0.1 dB. The row waits on the same bank as
 band_shift (doc/bank.rst).
+
+.. list-table:: convert_fast, extracted core, on the bank, at d9bce7f
+   :header-rows: 1
+
+   * - Corner
+     - Largest error (LSB)
+     - Against the model (mV)
+     - Decisions apart
+     - v2_hold (mV)
+     - Column, with bank share (mW)
+   * - tt
+     - 0.474
+     - 1.481
+     - 48 of 192
+     - 0.738
+     - 1.010, 1.047
+   * - ss_cold
+     - 0.305
+     - 1.481
+     - 40 of 192
+     - 0.434
+     - 0.865, 0.897
+   * - ff_hot
+     - 0.474
+     - 2.963
+     - 29 of 192
+     - 1.129
+     - 1.178, 1.220
+
+Change of mode
+--------------
+
+One transistor run (``make modes``, the mode_change bench at tt, extracted core, on the bank, at
+d9bce7f) converts nine frames: three in the specification mode, three in the high-resolution mode
+and three in the specification mode again. The pins change in the middle of frames 2 and 5 and take
+effect at the next boundary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Mode
+     - Input (V)
+     - VALID
+     - Word
+     - Error (LSB)
+   * - 0
+     - specification
+     - +0.410
+     - high
+     - 210
+     - 0.565
+   * - 1
+     - specification
+     - +0.720
+     - high
+     - 366
+     - -0.753
+   * - 2
+     - specification
+     - -0.720
+     - high
+     - -366
+     - 0.753
+   * - 3
+     - high resolution, stage 3 woken
+     - +0.514
+     - low
+     - not flagged
+     -
+   * - 4
+     - high resolution
+     - -0.514
+     - high
+     - -4722
+     - -0.030
+   * - 5
+     - high resolution
+     - +0.309
+     - high
+     - 2832
+     - -0.024
+   * - 6
+     - specification
+     - -0.309
+     - high
+     - -158
+     - -0.394
+   * - 7
+     - specification
+     - +0.103
+     - high
+     - 52
+     - -0.287
+   * - 8
+     - specification
+     - -0.103
+     - high
+     - -52
+     - 0.287
+
+Every flagged word equals the design equation applied to the decisions that the decimator
+registered. The second high-resolution frame after the wake is within 0.03 LSB, so stage 3 had
+settled after one unflagged frame. The specification-mode frames after the change read as they do in
+convert.
+
+Power in the specification mode
+-------------------------------
+
+With stage 3 unbiased the specification mode at tt draws 0.826 mW in the column against 0.805 mW
+before the third stage (convert, tt). The 21 µW come from stage 3's switch gates on the clock
+phases and from quantizer 3, whose comparators are still clocked. Gating quantizer 3's clock with
+ON3 would save about 8 µW, and separate phase drivers for stage 3 the rest. The power row holds.

@@ -2,6 +2,8 @@
 
 Antova is one column of a column-parallel incremental ADC for a high-frame-rate CMOS image sensor on SKY130. Two first-order switched-capacitor incremental stages are cascaded, each with a 3-level quantizer, at an oversampling ratio of 16. A 20 MHz clock gives 16 integrate cycles and one reset cycle per conversion, so a word is delivered at 1.18 MS/s. The input is not held. Stage 2 integrates the stage-1 quantization error through a gain of 1.5, and the decimator forms N = 3 Σ(17 - n) d1[n] + 2 Σ d2[n], a signed word in -408 .. +408 over ±0.8 V differential.
 
+A third stage, the stage-2 integrator again, integrates the stage-2 error through 1.5 and opens two more modes, chosen by the pins MODE1 and MODE0 at each frame boundary (doc/modes.rst). In the specification mode (00) stage 3 has no bias and the word is N as above. The high-resolution mode (01) keeps the 17-cycle frame and gives N3 over 3672 levels, and the high-speed mode (10) runs 9-cycle frames at 2.22 MS/s over 540 levels. CODE is 14 bits wide in every mode and saturates at ±8191.
+
 ```
             +--------+  V1   +--------+  V2
  INP/INN -->|  int1  |--+--->|  int2  |--+
@@ -11,24 +13,24 @@ Antova is one column of a column-parallel incremental ADC for a high-frame-rate 
                |    | quant1|   |   | | quant2|
                |    +-------+   |   | +-------+
                |   d1  |  |     |   |  d2 |
-               +-------+  +-----+   +-----+-------> decimator --> CODE[9:0], VALID
-             dac1          dac2 (d1)  dac2 (d2)        ^
-                                                       |
- CLK --> clkgen (phi1, phi2, early phases) <-- sequencer (RST1, RST2, MASK1, MASK2)
+               +-------+  +-----+   +-----+-------> decimator --> CODE[13:0], VALID
+             dac1          dac2 (d1)  dac2 (d2)        ^   ^
+                                    V2 --> int3 --> quant3 d3
+ CLK --> clkgen (phi1, phi2, early phases) <-- sequencer (RST1..3, MASK1..3, ON3) <-- MODE1, MODE0
 ```
 
 ## Results
 
-Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds one row, band_shift, which the bank misses.
+Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss, and a note on a locked row text.
 
-The figures below come from `signoff sim` runs of each bench at the corners named, at commit 5553925. One fresh-clone `bash .ci/run` of that commit (empty HOME, CI=true, nothing beside it) ended with exit status 0 after about 87 minutes on 8 cores: "58 passed, 0 failed", SIGNOFF OPEN for signoff/antova.toml (31 of 32 rows, 4 of 4 faults, band_shift open) and SIGNOFF PASS for signoff/int1_core.toml. The bank bench sets that length, far past the 30-minute aim.
+The figures below come from `signoff sim` runs of each bench at the corners named, at commit 5553925, except the rows of the third stage and its modes, power, the bank bench and the logic, which come from runs at d9bce7f and 2157ce1 (convert at tt gave the same codes at d9bce7f as before). The mode-change run and the modes at the other corners are in doc/modes.rst. One fresh-clone `bash .ci/run` of that commit (empty HOME, CI=true, nothing beside it) ended with exit status 0 after about 87 minutes on 8 cores: "58 passed, 0 failed", SIGNOFF OPEN for signoff/antova.toml (31 of 32 rows, 4 of 4 faults, band_shift open) and SIGNOFF PASS for signoff/int1_core.toml. The bank bench sets that length, far past the 30-minute aim.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
 | function_typical | ≤ 4 LSB | 0.753 LSB | convert, tt, extracted core, on the bank |
 | dc_codes | ≤ 4 LSB | 0.753 (tt), 0.807 (ss_cold), 0.395 (ss_hot), 0.502 (ff_hot) LSB | convert, every corner, extracted core, on the bank |
 | startup | ≤ 4 LSB | 0.565 (tt, ff_hot), 0.690 (ss_cold, ss_hot) LSB | convert, every corner, extracted core |
-| power | ≤ 4.6 mW | 0.842 mW (column 0.805, bank share 0.037) | convert, tt, extracted core |
+| power | ≤ 4.6 mW | 0.863 mW (column 0.826, bank share 0.037), specification mode with stage 3 unbiased; 1.047 mW in the high-speed mode, 1.046 mW in the high-resolution mode | convert, convert_fast, convert_fine, tt, extracted core |
 | agreement | ≤ 2 LSB | 0.627 (tt, ss_hot, ff_hot), 1.255 (ss_cold) LSB | convert against the model with the same run's block parameters |
 | v1_hold | ≤ 10 mV | 1.086 (tt), 1.453 (ss_cold), 1.402 (ss_hot), 1.282 (ff_hot) mV | convert, every corner, extracted core |
 | convert_words | 0 | 0 at every corner | convert, every corner, extracted core |
@@ -46,10 +48,17 @@ The figures below come from `signoff sim` runs of each bench at the corners name
 | reset_outside_phi1, logic_words | 0 | 0 at tt | clkgen_check, logic_cosim, schematic |
 | model_sndr | ≥ 48 dB | 51.97 (tt), 51.97 (ss_cold), 51.74 (ss_hot), 51.74 (ff_hot) dB | model, every corner, that corner's block parameters and three-sigma terms |
 | model_sndr_stretch | ≥ 51 dB (stretch) | met at every corner, as above | model |
-| ideal_levels | 408 | 408 | ideal, model with ideal blocks, 4001-point DC sweep |
+| ideal_levels | 408 | 408 | ideal, model with ideal blocks, 817-point DC sweep |
 | ideal_sqnr | ≤ 0.5 dB | 0.041 dB | ideal, -1 dBFS at bin 13 of 4096 |
-| ideal_equation | 0 | 0 of 4001 DC words and 4096 sine words | ideal |
-| decimator_bench, decimator_reset | 0 | 0, 0 | decimator, RTL in Icarus |
+| ideal_equation | 0 | 0 in every mode, DC sweep and 4096 sine words | ideal |
+| ideal_levels_high_resolution, ideal_levels_high_speed | 3672, 540 | 3672, 540 | ideal, 14689- and 2161-point DC sweeps |
+| model_sndr_high_resolution | ≥ 62 dB | 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed (pending) | model, every corner, that corner's block parameters and three-sigma terms |
+| model_sndr_high_speed | ≥ 51 dB | 53.41 (tt), 53.55 (ss_cold), 52.72 (ss_hot), 52.42 dB (ff_hot) | model, as above |
+| fast_dc_codes | ≤ 4 LSB | 0.305 (ss_cold), 0.474 LSB (ff_hot); 0.474 LSB at tt by hand | convert_fast, ss_cold and ff_hot in CI, extracted core, on the bank |
+| fast_words | 0 | 0 at ss_cold, ff_hot and tt | convert_fast, as above |
+| fine_agreement | ≤ 1.56 mV | 0.871 mV | convert_fine against the model, tt |
+| fine_words | 0 | 0 | convert_fine, tt |
+| decimator_bench, decimator_reset | 0 | 0, 0 over 446 frames in every mode, mode changes, wakes and saturation | decimator, RTL in Icarus |
 | bank_pm | ≥ 60° | 66.38° (ff_hot), 69.5 (tt), 70.3 (ss_cold), 71.61° (ss_hot) | refbank_ac, every corner, schematic |
 | bank_startup | ≤ 1000 ns | 643 (tt), 558 (ss_cold), 750 (ss_hot), 709 ns (ff_hot) | refbank_ac, every corner, schematic |
 | band_shift | ≤ 0.25 LSB | 1.757 LSB at tt, missed (pending); 1.685 (tt) to 2.838 LSB (ss_hot) in the bench's earlier form at 5553925 | bank, every corner, schematic |
@@ -60,7 +69,9 @@ The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.2
 
 The model now takes three sigma of the comparator offset from 20 fixed-seed samples at its own corner (11.1 to 11.5 mV of sigma), refers the thermal noise through the charge that Cf1 keeps (235 to 313 µV a sample, checked against a seeded transient noise run in doc/noise.rst, an estimate), the input path's 0.4 % lower gain against the DAC path (int1_paths, extracted core), and the bank's reference error per pC of bank charge. convert also counts the per-cycle decisions of the eight frames that differ between transistors and model: 38 to 56 of 256, mostly one decision moved by a cycle next to a threshold. comp_offset's 30 samples depend on the devices ahead of the comparator in the netlist (11.53 mV with one version of the bank, 8.41 mV with the committed one, 8.24 mV over 90 samples), so its margin is thin.
 
-The drawn core measures 23025 µm² (114.55 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. The input pair's p+ ring and the bias resistors' guard rings are tied to VSS by metal, and the extracted netlist holds 1659 fF of wiring capacitance. Five planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units fails model_sndr, the core drawn without the via that lands CMGATE on the sink gates fails lvs, the decimator's stage-2 weight of 1 fails decimator_bench, and the bank's REFP buffer without its compensation fails bank_pm (16.5° at tt, run by hand).
+Stage 3 is the integrator-2 cell on its own bias line. In the specification mode a switch in the bias cell cuts its mirror and a PMOS holds its OTA off, and RST3 keeps it in reset. The high-speed converter holds fast_dc_codes at ss_cold and ff_hot (0.305 and 0.474 LSB) and the high-resolution converter agrees with the model within 0.871 mV at tt. The model misses its high-resolution row (60.73 dB at tt against 62) because the bank's data-dependent reference error costs about 9 dB there; without that term the mode gives 69.67 dB. The specification mode draws 21 µW more than before the third stage, from stage 3's switch gates and its still-clocked comparators.
+
+The drawn core measures 23025 µm² (114.55 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. The input pair's p+ ring and the bias resistors' guard rings are tied to VSS by metal, and the extracted netlist holds 1659 fF of wiring capacitance. Six planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units fails model_sndr, the core drawn without the via that lands CMGATE on the sink gates fails lvs, the decimator's stage-2 weight of 1 and its stage-3 weight of 3 fail decimator_bench, and the bank's REFP buffer without its compensation fails bank_pm (16.5° at tt, run by hand).
 
 ![Integrator-1 core](doc/int1_core_layout.png)
 
@@ -80,6 +91,7 @@ The converter deck runs for about 15 minutes at each corner on one thread, and c
 | Target | Does |
 |---|---|
 | `make layout` | draws the integrator-1 core into build/layout |
+| `make modes` | convert_fast at tt and ss_hot, convert_fine at ss_cold, ss_hot and ff_hot, and a change from the specification mode to high resolution and back, recorded in doc/modes.rst |
 | `make mismatch` | the converter with fixed-seed mismatch at tt, recorded in doc/mismatch.rst |
 | `make crossings` | each block's shortest bench at the crossing corners, recorded in doc/crossings.rst |
 | `make flow` | the sequencer and decimator through the stock OpenROAD flow into build/flow |
