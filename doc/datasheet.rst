@@ -162,6 +162,42 @@ appears with VALID at the falling edge of CLK in cycle 2. The high-speed frame h
 VALID, because stage 3's common-mode loop is still settling after its bias returns, and CODE keeps
 its last value until the next flagged word.
 
+Conversion modes
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - MODE1, MODE0
+     - Frame, rate
+     - Levels
+     - Model SNDR, tt
+     - Power, tt
+   * - specification
+     - 00
+     - 17 cycles, 1.176 MS/s
+     - 408
+     - 51.97 dB
+     - 0.863 mW
+   * - high resolution
+     - 01
+     - 17 cycles, 1.176 MS/s
+     - 3672
+     - 60.73 dB (row of 62 dB missed)
+     - 1.046 mW
+   * - high speed
+     - 10
+     - 9 cycles, 2.222 MS/s
+     - 540
+     - 53.41 dB
+     - 1.047 mW
+
+Levels come from the ideal bench (model with ideal blocks). The model SNDR is for a -1 dBFS sine at
+bin 1021 of 4096 with tt's block parameters and three-sigma terms (model bench, tt). Power is the
+column plus its share of the bank, from convert, convert_fine and convert_fast at tt on the extracted
+core, at d9bce7f. doc/modes.rst holds the other corners and the change of mode.
+
 Results
 -------
 
