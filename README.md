@@ -61,7 +61,7 @@ The figures below come from `signoff sim` runs of each bench at the corners name
 | decimator_bench, decimator_reset | 0 | 0, 0 over 446 frames in every mode, mode changes, wakes and saturation | decimator, RTL in Icarus |
 | bank_pm | ≥ 60° | 66.38° (ff_hot), 69.5 (tt), 70.3 (ss_cold), 71.61° (ss_hot) | refbank_ac, every corner, schematic |
 | bank_startup | ≤ 1000 ns | 643 (tt), 558 (ss_cold), 750 (ss_hot), 709 ns (ff_hot) | refbank_ac, every corner, schematic |
-| band_shift | ≤ 0.25 LSB | 1.757 LSB at tt, missed (pending); 1.685 (tt) to 2.838 LSB (ss_hot) in the bench's earlier form at 5553925 | bank, every corner, schematic |
+| band_shift | ≤ 0.25 LSB | 1.856 (tt), 2.122 (ss_cold), 3.368 (ss_hot), 2.309 LSB (ff_hot), missed (pending), in the CI run of 1209db5; 1.757 LSB at tt before the third stage (2157ce1) | bank, every corner, schematic |
 
 The clock, logic and flow rows were rerun at tt only while the bank was built, because no part of them changed (the flow figures of the previous landing stand: 0 violations, setup slack 2.158 ns, hold slack 0.277 ns). The corners of clkgen_check and logic_cosim are in the CI run.
 
