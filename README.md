@@ -23,7 +23,7 @@ A third stage, the stage-2 integrator again, integrates the stage-2 error throug
 
 Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss, and a note on a locked row text.
 
-The figures below come from `signoff sim` runs of each bench at the corners named, at commit 5553925, except the rows of the third stage and its modes, power, the bank bench and the logic, which come from runs at d9bce7f and 2157ce1 (convert at tt gave the same codes at d9bce7f as before). The mode-change run and the modes at the other corners are in doc/modes.rst. A fresh-clone `bash .ci/run` of commit 1209db5 (empty HOME, CI=true, nothing beside it) gave "83 passed, 0 failed" in the Tcl and Icarus tests and 38 of 40 rows of signoff/antova.toml met, band_shift and model_sndr_high_resolution open as on signoff/pending, after 4739 s for the rows alone. The bank bench took up to 60 minutes a corner under that load, so its time-out is now 100 minutes, and CI runs far past the 30-minute aim. The planted faults and signoff/int1_core.toml were still running when these figures were written. The previous CI run, of 5553925, ended with exit status 0 after about 87 minutes.
+The figures below come from `signoff sim` runs of each bench at the corners named, at commit 5553925, except the rows of the third stage and its modes, power, the bank bench and the logic, which come from runs at d9bce7f and 2157ce1 (convert at tt gave the same codes at d9bce7f as before). The mode-change run and the modes at the other corners are in doc/modes.rst. A fresh-clone `bash .ci/run` of commit 1209db5 (empty HOME, CI=true, nothing beside it) gave "83 passed, 0 failed" in the Tcl and Icarus tests and 38 of 40 rows of signoff/antova.toml met, band_shift and model_sndr_high_resolution open as on signoff/pending, after 4739 s for the rows alone. The bank bench took up to 60 minutes a corner under that load, so its time-out is now 100 minutes, and CI runs far past the 30-minute aim. The run ended with exit status 0 after about 126 minutes on 8 cores: SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows, 5 of 5 faults in 2652 s, most of it the Cr2 fault's model bench at four corners in turn) and SIGNOFF PASS for signoff/int1_core.toml.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
