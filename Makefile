@@ -99,5 +99,5 @@ flow:
 PLOTRUNS := build/plots/runs/spec
 plots: netlists logic layout
 	signoff sim signoff/antova.toml model convert --corner tt -j 2 --out build/plots/runs
-	$(TCLSH) scripts/plots.tcl $(PLOTRUNS)/model/tt/blocks.params $(PLOTRUNS)/model/tt/worst.params \
+	$(TCLSH) scripts/plots.tcl $(PLOTRUNS)/model/tt/blocks_specification.params $(PLOTRUNS)/model/tt/worst.params \
 	    $(PLOTRUNS)/convert/tt/codes.txt doc

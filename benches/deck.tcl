@@ -28,8 +28,25 @@ proc deck::inline {path} {
 # picoseconds and carries on. That one message is counted, not failed, and the benches check
 # the words against the quantizer outputs.
 proc deck::run {bench deck log} {
+    return [finish $bench [start $deck $log]]
+}
+
+# ngspice on a deck in the background, from the folder given (the caller's by default); finish
+# waits for it and reads its log, so that independent decks run side by side, one thread each
+proc deck::start {deck log {folder ""}} {
+    file delete $log
+    set here [pwd]
+    if {$folder ne ""} { cd $folder }
+    set pipe [open |[list ngspice -b $deck -o $log 2>@1] r]
+    cd $here
+    return [list $pipe $log]
+}
+
+proc deck::finish {bench handle} {
     variable reversals
-    catch {exec ngspice -b $deck -o $log}
+    lassign $handle pipe log
+    catch {read $pipe}
+    catch {close $pipe}
     if {![file exists $log]} {
         error "$bench: ngspice wrote no log"
     }

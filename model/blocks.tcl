@@ -19,11 +19,20 @@ namespace eval blocks {
     # figures that explain a parameter, printed by the benches
     variable figures [dict create]
 
-    # Five seeds give 20 comparator samples in about three minutes at tt on one thread, which
-    # keeps the model bench near ten minutes a corner. Sigma from 20 samples has a standard
-    # error of about 16 %.
+    # Five seeds give 20 comparator samples, ten decks of about half a minute each at tt.
+    # Sigma from 20 samples has a standard error of about 16 %.
     variable seeds {1 2 3 4 5}
+
+    # Independent decks run side by side, at most this many at once, one thread each: a
+    # corner's blocks then take about as long as their longest deck, not the sum of all.
+    variable width 8
+    # decks written by a batch's first pass and not run yet, and the logs of those run
+    variable collecting 0
+    variable written [list]
+    variable logs [dict create]
 }
+
+source [file join $blocks::root benches deck.tcl]
 
 proc blocks::setup {} {
     variable dir
@@ -66,14 +75,17 @@ proc blocks::circuit {path} {
 }
 
 # Each deck gets the corner's header and cells, and its log decides: any error line or
-# missing measure stops the bench.
+# missing measure stops the bench. Inside a batch's first pass the deck is only written.
 proc blocks::simulate {name title body {corner ""}} {
     variable dir
     variable header
     variable netlist
+    variable collecting
+    variable written
+    variable logs
+    if {[dict exists $logs $name]} { return [dict get $logs $name] }
     if {$corner eq ""} { set corner $header }
     set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
     set channel [open $deck w]
     puts $channel "* $title"
     puts $channel ".include $corner"
@@ -81,23 +93,45 @@ proc blocks::simulate {name title body {corner ""}} {
     puts $channel $body
     puts $channel ".end"
     close $channel
-    file delete $log
+    if {$collecting} {
+        lappend written $name
+        return -code error -errorcode {BLOCKS WRITTEN} "$name written"
+    }
     # ngspice returns non-zero on some warnings, so the log decides. It runs in the run
     # folder, where the kit's model checks leave their report files.
-    set here [pwd]
-    cd $dir
-    catch {exec ngspice -b $deck -o $log}
-    cd $here
-    if {![file exists $log]} {
-        error "$name: ngspice wrote no log"
-    }
-    set text [read_text $log]
-    foreach line [split $text \n] {
-        if {[regexp {Error|error:|aborted|Timestep too small} $line]} {
-            error "$name: ngspice failed: $line"
+    return [deck::finish $name [deck::start $deck [file join $dir $name.log] $dir]]
+}
+
+# Calls each command twice. The first pass only writes the decks that it would simulate;
+# these then run side by side, and the second pass reads their logs. A command whose first
+# pass fails for another reason meets that failure again in the second.
+proc blocks::batch {args} {
+    variable dir
+    variable width
+    variable collecting
+    variable written
+    variable logs
+    set written [list]
+    set collecting 1
+    foreach command $args { catch {{*}$command} }
+    set collecting 0
+    # running holds name and handle of each deck in flight
+    set running [list]
+    set failure ""
+    foreach name [concat $written [list ""]] {
+        while {[llength $running] >= 2 * $width || ($name eq "" && [llength $running] > 0)} {
+            set running [lassign $running oldest handle]
+            if {[catch {deck::finish $oldest $handle} text]} {
+                if {$failure eq ""} { set failure $text }
+            } else {
+                dict set logs $oldest $text
+            }
+        }
+        if {$name ne ""} {
+            lappend running $name [deck::start [file join $dir $name.sp] [file join $dir $name.log] $dir]
         }
     }
-    return $text
+    if {$failure ne ""} { error $failure }
 }
 
 proc blocks::measure {text deck name} {
@@ -407,6 +441,13 @@ proc blocks::sample_header {seed} {
 # pooled into one sigma.
 proc blocks::comparator_offsets {nominal} {
     variable seeds
+    set commands [list]
+    foreach seed $seeds {
+        set corner [sample_header $seed]
+        lappend commands [list comparators upper $corner _seed$seed [lrange $nominal 0 1]] \
+            [list comparators lower $corner _seed$seed [lrange $nominal 2 3]]
+    }
+    batch {*}$commands
     set offsets [list]
     foreach seed $seeds {
         set corner [sample_header $seed]
@@ -554,6 +595,10 @@ proc blocks::parameters {} {
     variable temp
     variable figures
     variable sigma
+    set bank [regexp -nocase -line {^\.subckt\s+refbank\s} [read_text $netlist]]
+    set commands {ota1 ota2 int1_settling {comparators upper} {comparators lower} int1_paths}
+    if {$bank} { lappend commands bank_error }
+    batch {*}$commands
     lassign [ota1] ota1_gain output_noise_uv cs1_noise_uv
     set ota2_gain [ota2]
     set settle [int1_settling]
@@ -575,7 +620,7 @@ proc blocks::parameters {} {
 
     # the bank's reference error enters once the bench's cells hold the bank
     set bank_error 0
-    if {[regexp -nocase -line {^\.subckt\s+refbank\s} [read_text $netlist]]} {
+    if {$bank} {
         lassign [bank_error] bank_error charge quiet busy
         dict set figures bank_charge_pc [format %.3f $charge]
         dict set figures bank_quiet_mv [format %.3f $quiet]

@@ -24,6 +24,11 @@ proc model::compile {dir} {
 # stimulus is either {dc PATH} or {sine DBFS BIN FRAMES}; a dc run can also write its
 # per-cycle decisions. The mode is one of cascade's modes.
 proc model::run {vvp params words stimulus {decisions ""} {mode specification}} {
+    return [finish [start $vvp $params $words $stimulus $decisions $mode]]
+}
+
+# the model in the background; finish waits for it, so that independent runs go side by side
+proc model::start {vvp params words stimulus {decisions ""} {mode specification}} {
     set pins [dict get [cascade::mode $mode] pins]
     switch [lindex $stimulus 0] {
         dc {
@@ -40,9 +45,16 @@ proc model::run {vvp params words stimulus {decisions ""} {mode specification}} 
         default { error "model: unknown stimulus $stimulus" }
     }
     file delete $words
+    set pipe [open |[list vvp -n $vvp +params=$params +words=$words +mode=$pins {*}$plusargs 2>@1] r]
+    return [list $pipe $words $decisions]
+}
+
+proc model::finish {handle} {
+    lassign $handle pipe words decisions
+    set output [read $pipe]
     # vvp reports $fatal on stdout with exit status 1
-    if {[catch {exec vvp -n $vvp +params=$params +words=$words +mode=$pins {*}$plusargs} output]} {
-        error "model: the model run failed: $output"
+    if {[catch {close $pipe}]} {
+        error "model: the model run failed: [string trim $output]"
     }
     if {![file exists $words]} {
         error "model: the model run wrote no words: $output"
