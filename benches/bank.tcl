@@ -14,15 +14,14 @@ set vdd $env(SIGNOFF_VDD)
 
 # 64 columns at a 20 um pitch share the five lines, each on metal4 3 um wide. Column 64, the
 # victim, is the farthest from the bank. Columns 1 to 63 each draw from every line the current
-# that one transistor column drew in a first run at this corner, quiet then busy.
+# that one transistor column drew in a run of its own at this corner, quiet or busy.
 set columns 64
 set pitch 20
 set width 3
 set lines {refp refn vcm thh thl}
 set victim_input 0.72
-set busy_input 0.72
 
-# Both runs start from the operating point at full supply, because the bank's start-up is
+# Every run starts from the operating point at full supply, because the bank's start-up is
 # judged on refbank_ac and convert, so four cycles of reset suffice here.
 set period 50.0
 set release 220.0
@@ -33,11 +32,14 @@ proc cycle_start {frame cycle} {
     expr {$cycle1 + (17 * $frame + $cycle - 1) * $period}
 }
 
-# frame 0 has quiet aggressors and frame 1 busy ones
-set busy_from [expr {[cycle_start 1 0] + $period / 2}]
-set stop [expr {[cycle_start 2 2] + 10.0}]
+# The quiet and the busy case are two pipelines that run side by side, one thread each: an
+# aggressor run, then a victim run whose frame 0 holds the victim's word with the aggressors
+# quiet in the one and busy in the other. Each run ends once frame 0's word is out.
+set cases {quiet busy}
+set inputs {quiet 0.0 busy 0.72}
+set stop [expr {[cycle_start 1 2] + 10.0}]
 
-# the parts of both decks: bank, clock, reset and the column's own sources
+# the parts of every deck: bank, clock, reset and the column's own sources
 proc common {title} {
     global env vdd release
     set text "* $title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
@@ -95,10 +97,8 @@ proc control {tstep stop options saves} {
 "
 }
 
-# first run: one column on the bank through its whole line, quiet then busy, with its current
-# from every line recorded
-set ap [format "PWL(0 0.8 %.1fn 0.8 %.1fn %.6f)" $busy_from [expr {$busy_from + 1}] [expr {0.8 + $busy_input / 2}]]
-set an [format "PWL(0 0.8 %.1fn 0.8 %.1fn %.6f)" $busy_from [expr {$busy_from + 1}] [expr {0.8 - $busy_input / 2}]]
+# first runs: one column on the bank through its whole line, quiet in the one and busy in the
+# other, with its current from every line recorded
 set sense ""
 foreach line $lines {
     append sense [format "r%s_line %s_0 %s_line sky130_fd_pr__res_generic_m4 w=%g l=%g\n" \
@@ -106,17 +106,27 @@ foreach line $lines {
     append sense [format "vsense_%s %s_line %s 0\n" $line $line $line]
 }
 set currents [lmap line $lines { format "i(vsense_%s)" $line }]
-set aggressor [file join $dir aggressor.sp]
-set channel [open $aggressor w]
-puts $channel [common "antova reference bank, one aggressor column"]
-puts $channel $sense
-puts $channel [column $ap $an]
-puts $channel [control 0.25 $stop "" "[join $currents { }] v(valid)"]
-puts $channel ".control\nset num_threads=1\nrun\nwrdata [file join $dir aggressor.txt] [join $currents { }]\nquit\n.endc\n.end"
-close $channel
-
-if {[catch {deck::run bank $aggressor [file join $dir aggressor.log]} message]} {
-    puts stderr "bank: aggressor run: $message"
+set runs [dict create]
+foreach case $cases {
+    set input [dict get $inputs $case]
+    set deck [file join $dir aggressor_$case.sp]
+    set channel [open $deck w]
+    puts $channel [common "antova reference bank, one aggressor column, $case"]
+    puts $channel $sense
+    puts $channel [column [expr {0.8 + $input / 2}] [expr {0.8 - $input / 2}]]
+    puts $channel [control 0.25 $stop "" "[join $currents { }] v(valid)"]
+    puts $channel ".control\nset num_threads=1\nrun\nwrdata [file join $dir aggressor_$case.txt] [join $currents { }]\nquit\n.endc\n.end"
+    close $channel
+    dict set runs $case [deck::start $deck [file join $dir aggressor_$case.log]]
+}
+set failure ""
+foreach case $cases {
+    if {[catch {deck::finish bank [dict get $runs $case]} message] && $failure eq ""} {
+        set failure "aggressor run, $case: $message"
+    }
+}
+if {$failure ne ""} {
+    puts stderr "bank: $failure"
     exit 1
 }
 
@@ -124,17 +134,18 @@ if {[catch {deck::run bank $aggressor [file join $dir aggressor.log]} message]} 
 # is thinned to the points that linear interpolation needs within 25 nA, because every PWL
 # corner is a breakpoint of the victim run, and the charge lost per cycle is printed.
 set tolerance 25e-9
-if {[catch {
-    set channel [open [file join $dir aggressor.txt]]
+proc replay {case} {
+    global dir lines tolerance period
+    set channel [open [file join $dir aggressor_$case.txt]]
     set rows [split [string trim [read $channel]] \n]
     close $channel
-    if {[llength $rows] < 100} { error "aggressor.txt holds [llength $rows] rows" }
+    if {[llength $rows] < 100} { error "aggressor_$case.txt holds [llength $rows] rows" }
     set times [list]
     set traces [lrepeat [llength $lines] [list]]
     foreach row $rows {
-        if {[llength $row] != 2 * [llength $lines]} { error "aggressor.txt holds an unparsed row: $row" }
+        if {[llength $row] != 2 * [llength $lines]} { error "aggressor_$case.txt holds an unparsed row: $row" }
         foreach value $row {
-            if {![string is double -strict $value]} { error "aggressor.txt holds an unparsed row: $row" }
+            if {![string is double -strict $value]} { error "aggressor_$case.txt holds an unparsed row: $row" }
         }
         lappend times [lindex $row 0]
         for {set k 0} {$k < [llength $lines]} {incr k} {
@@ -142,7 +153,7 @@ if {[catch {
         }
     }
     set kept [deck::thin $times $traces $tolerance]
-    set replay ""
+    set sources ""
     set charge_error 0.0
     foreach line $lines trace $traces {
         set points [list]
@@ -150,12 +161,10 @@ if {[catch {
             lappend points [format "%.6e %.6e" [lindex $times $index] [lindex $trace $index]]
         }
         set charge_error [expr {max($charge_error, [deck::thinning_charge $times $trace $kept [expr {$period * 1e-9}]])}]
-        append replay "ireplay_$line 0 replay_$line PWL(\n+ [join $points "\n+ "])\n"
-        append replay "vreplay_$line replay_$line 0 0\n"
+        append sources "ireplay_$line 0 replay_$line PWL(\n+ [join $points "\n+ "])\n"
+        append sources "vreplay_$line replay_$line 0 0\n"
     }
-} message]} {
-    puts stderr "bank: $message"
-    exit 1
+    return [list $sources [llength $kept] [llength $times] $charge_error]
 }
 
 set network ""
@@ -171,30 +180,25 @@ foreach line $lines {
     append network [format "vpin_%s %s_%d %s 0\n" $line $line $columns $line]
 }
 
-set measures ""
-for {set f 0} {$f < 2} {incr f} {
-    set t [expr {[cycle_start [expr {$f + 1}] 1] + $period / 2 + 12.5}]
-    append measures [format ".meas tran valid_%d find v(valid) at=%.2fn\n" $f $t]
-    for {set bit 0} {$bit < 14} {incr bit} {
-        append measures [format ".meas tran bit_%d_%d find v(code%d) at=%.2fn\n" $f $bit $bit $t]
-    }
-    # final stage-2 state at the end of phi2 of cycle 0, and d2[17] once latched
-    set end [expr {[cycle_start [expr {$f + 1}] 1] - 0.5}]
-    foreach node {v2p v2n} {
-        append measures [format ".meas tran %s_%d find v(%s) at=%.2fn\n" $node $f $node $end]
-    }
-    foreach node {d2p d2n} {
-        append measures [format ".meas tran %s_%d find v(%s) at=%.2fn\n" $node $f $node [expr {$end + 20.5}]]
-    }
+# frame 0's word, its final stage-2 state at the end of phi2 of cycle 0 of the next frame and
+# d2[17] once latched, the reference at the victim at the end of every phi2 of the frame, the
+# bench reference and the bank's supply current over the frame
+set t [expr {[cycle_start 1 1] + $period / 2 + 12.5}]
+set measures [format ".meas tran valid find v(valid) at=%.2fn\n" $t]
+for {set bit 0} {$bit < 14} {incr bit} {
+    append measures [format ".meas tran bit_%d find v(code%d) at=%.2fn\n" $bit $bit $t]
 }
-
-# reference at the victim at the end of every phi2 of both frames
-for {set f 0} {$f < 2} {incr f} {
-    for {set c 0} {$c < 17} {incr c} {
-        set t [expr {[cycle_start $f [expr {$c + 1}]] - 0.5}]
-        foreach node {refp refn} {
-            append measures [format ".meas tran %s_%d_%d find v(%s) at=%.2fn\n" $node $f $c $node $t]
-        }
+set end [expr {[cycle_start 1 1] - 0.5}]
+foreach node {v2p v2n} {
+    append measures [format ".meas tran %s find v(%s) at=%.2fn\n" $node $node $end]
+}
+foreach node {d2p d2n} {
+    append measures [format ".meas tran %s find v(%s) at=%.2fn\n" $node $node [expr {$end + 20.5}]]
+}
+for {set c 0} {$c < 17} {incr c} {
+    set t [expr {[cycle_start 0 [expr {$c + 1}]] - 0.5}]
+    foreach node {refp refn} {
+        append measures [format ".meas tran %s_%d find v(%s) at=%.2fn\n" $node $c $node $t]
     }
 }
 foreach node {vrp vrn} {
@@ -204,65 +208,97 @@ append measures [format ".meas tran bank_current avg i(vbank) from=%.1fn to=%.1f
 
 set vp [expr {0.8 + $victim_input / 2}]
 set vn [expr {0.8 - $victim_input / 2}]
-set victim [file join $dir bank.sp]
-set channel [open $victim w]
-puts $channel [common "antova reference bank, victim column at the far end of 64"]
-puts $channel "* lines and the replayed charge of columns 1 to 63"
-puts $channel $network
-puts $channel $replay
-puts $channel [column $vp $vn]
 set saves "v(valid) [join [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13} { format v(code%d) $bit }] { }]"
 append saves " v(v2p) v(v2n) v(d2p) v(d2n) v(vrp) v(vrn) [join $lines { }] i(vbank)"
-puts $channel [control 0.25 $stop "reltol=1e-5" $saves]
-puts $channel $measures
-puts $channel ".control\nset num_threads=1\nrun\nquit\n.endc\n.end"
-close $channel
+set kept 0
+set points 0
+set charge_error 0.0
+set runs [dict create]
+if {[catch {
+    foreach case $cases {
+        lassign [replay $case] sources count total error
+        incr kept $count
+        incr points $total
+        set charge_error [expr {max($charge_error, $error)}]
+        set deck [file join $dir bank_$case.sp]
+        set channel [open $deck w]
+        puts $channel [common "antova reference bank, victim column at the far end of 64, $case aggressors"]
+        puts $channel "* lines and the replayed charge of columns 1 to 63"
+        puts $channel $network
+        puts $channel $sources
+        puts $channel [column $vp $vn]
+        puts $channel [control 0.25 $stop "reltol=1e-5" $saves]
+        puts $channel $measures
+        puts $channel ".control\nset num_threads=1\nrun\nquit\n.endc\n.end"
+        close $channel
+        dict set runs $case [deck::start $deck [file join $dir bank_$case.log]]
+    }
+} message]} {
+    puts stderr "bank: $message"
+    exit 1
+}
+
+set failure ""
+set reversals 0
+set texts [dict create]
+foreach case $cases {
+    if {[catch {deck::finish bank [dict get $runs $case]} text]} {
+        if {$failure eq ""} { set failure "victim run, $case: $text" }
+    } else {
+        dict set texts $case $text
+        incr reversals $deck::reversals
+    }
+}
+if {$failure ne ""} {
+    puts stderr "bank: $failure"
+    exit 1
+}
 
 if {[catch {
-    set text [deck::run bank $victim [file join $dir bank.log]]
-
-    # the word of each frame, sign-extended from 14 bits, and its reading below one level
-    set estimates [list]
-    for {set f 0} {$f < 2} {incr f} {
-        if {[deck::measure $text valid_$f] < $vdd / 2} { error "no word for frame $f" }
+    # the word of frame 0 in each case, sign-extended from 14 bits, and its reading below one level
+    set estimates [dict create]
+    foreach case $cases {
+        set text [dict get $texts $case]
+        if {[deck::measure $text valid] < $vdd / 2} { error "no word in the $case run" }
         set code 0
         for {set bit 0} {$bit < 14} {incr bit} {
-            if {[deck::measure $text bit_${f}_$bit] > $vdd / 2} { incr code [expr {1 << $bit}] }
+            if {[deck::measure $text bit_$bit] > $vdd / 2} { incr code [expr {1 << $bit}] }
         }
         if {$code >= 8192} { incr code -16384 }
-        set d2 [expr {([deck::measure $text d2p_$f] > $vdd / 2) - ([deck::measure $text d2n_$f] > $vdd / 2)}]
-        set v2 [expr {[deck::measure $text v2p_$f] - [deck::measure $text v2n_$f]}]
+        set d2 [expr {([deck::measure $text d2p] > $vdd / 2) - ([deck::measure $text d2n] > $vdd / 2)}]
+        set v2 [expr {[deck::measure $text v2p] - [deck::measure $text v2n]}]
         set estimate [cascade::fine_level $code $v2 $d2]
-        puts [format "code%d = %d" $f $code]
-        puts [format "level%d = %.4f" $f $estimate]
-        lappend estimates $estimate
+        puts [format "code_%s = %d" $case $code]
+        puts [format "level_%s = %.4f" $case $estimate]
+        dict set estimates $case $estimate
     }
     set lsb [expr {[cascade::volts 1] / $cascade::lsb9}]
     set ideal [expr {$cascade::levels * $victim_input / $cascade::vref}]
-    puts [format "victim_error_lsb9 = %.3f" [expr {([lindex $estimates 0] - $ideal) * $lsb}]]
-    set shift [expr {([lindex $estimates 1] - [lindex $estimates 0]) * $lsb}]
+    puts [format "victim_error_lsb9 = %.3f" [expr {([dict get $estimates quiet] - $ideal) * $lsb}]]
+    set shift [expr {([dict get $estimates busy] - [dict get $estimates quiet]) * $lsb}]
     puts [format "band_shift_signed_lsb9 = %.4f" $shift]
     puts [format "band_shift_lsb9 = %.4f" [expr {abs($shift)}]]
 
     # reference error at the far column, largest of each frame
-    set reference [expr {[deck::measure $text vrp] - [deck::measure $text vrn]}]
-    foreach f {0 1} name {quiet busy} {
+    foreach case $cases {
+        set text [dict get $texts $case]
+        set reference [expr {[deck::measure $text vrp] - [deck::measure $text vrn]}]
         set errors [list]
         for {set c 0} {$c < 17} {incr c} {
-            set far [expr {[deck::measure $text refp_${f}_$c] - [deck::measure $text refn_${f}_$c]}]
+            set far [expr {[deck::measure $text refp_$c] - [deck::measure $text refn_$c]}]
             lappend errors [expr {($far - $reference) * 1000}]
         }
-        puts [format "far_ref_error_%s_mv = %.4f" $name [deck::largest $errors]]
+        puts [format "far_ref_error_%s_mv = %.4f" $case [deck::largest $errors]]
     }
 
-    puts [format "replay_points = %d of %d" [llength $kept] [llength $times]]
+    puts [format "replay_points = %d of %d" $kept $points]
     puts [format "replay_charge_error_fc = %.3f" [expr {$charge_error * 1e15}]]
 
     # the bank's supply current over the quiet frame, shared by the columns
-    set bank [deck::measure $text bank_current]
+    set bank [deck::measure [dict get $texts quiet] bank_current]
     puts [format "bank_current_ua = %.2f" [expr {$bank * 1e6}]]
     puts [format "bank_power_per_column_mw = %.4f" [expr {$bank * $vdd * 1000 / $columns}]]
-    puts [format "cosim_time_reversals = %d" $deck::reversals]
+    puts [format "cosim_time_reversals = %d" $reversals]
 } message]} {
     puts stderr "bank: $message"
     exit 1

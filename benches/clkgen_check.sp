@@ -27,7 +27,7 @@ vrst3 rst3 0 0
 vmask3 mask3 0 0
 
 xclock clk rst1 rst2 mask1 mask2 rst3 mask3 p1 p1b p2 p2b p1e p1eb p2e p2eb ckc
-+ r1 r1b r2 r2b r3 r3b m1 m1b m2 m2b m3 m3b vdd 0 clkgen
++ r1 r1b r2 r2b r3 r3b m1 m1b m2 m2b m3 m3b md3 md3b vdd 0 clkgen
 
 * switch gate loads of three stages, estimates
 cp1 p1 0 350f
@@ -51,6 +51,8 @@ cr3 r3 0 60f
 cr3b r3b 0 60f
 cm3 m3 0 60f
 cm3b m3b 0 60f
+cmd3 md3 0 60f
+cmd3b md3b 0 60f
 
 .control
 set num_threads=1

@@ -223,8 +223,21 @@ quit
 .end"
 close $channel
 
-# the control block ends in quit, because batch mode would otherwise run the .tran a second time
-if {[catch {deck::run convert $deck [file join $dir convert.log]} text]} {
+# The control block ends in quit, because batch mode would otherwise run the .tran a second time.
+# The model's blocks are simulated at this corner while the converter runs, since neither
+# needs the other.
+source [file join $root model blocks.tcl]
+source [file join $root model model.tcl]
+source [file join $root scripts sndr.tcl]
+set run [deck::start $deck [file join $dir convert.log]]
+if {[catch {
+    blocks::setup
+    set params [blocks::parameters]
+} message]} {
+    puts stderr "convert: model: $message"
+    exit 1
+}
+if {[catch {deck::finish convert $run} text]} {
     puts stderr $text
     exit 1
 }
@@ -370,12 +383,7 @@ if {$settled * 1e9 > $release - 50.0} {
 }
 
 # model against transistors: the same blocks simulated in this run, without mismatch or noise
-source [file join $root model blocks.tcl]
-source [file join $root model model.tcl]
-source [file join $root scripts sndr.tcl]
 if {[catch {
-    blocks::setup
-    set params [blocks::parameters]
     dict set params noise_uv 0
     foreach name $model::names {
         if {$name ni {noise_uv noise_seed}} { puts "$name = [dict get $params $name]" }

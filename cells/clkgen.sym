@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 470 80 470 {}
-L 4 -80 -10 -80 470 {}
-L 4 80 -10 80 470 {}
+L 4 -80 510 80 510 {}
+L 4 -80 -10 -80 510 {}
+L 4 80 -10 80 510 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=CLK dir=in}
 T {CLK} -75 4 0 0 0.2 0.2 {}
@@ -96,10 +96,16 @@ L 4 80 410 100 410 {}
 B 5 97.5 407.5 102.5 412.5 {name=M3B dir=out}
 T {M3B} 75 404 0 1 0.2 0.2 {}
 L 4 80 430 100 430 {}
-B 5 97.5 427.5 102.5 432.5 {name=VDD dir=inout}
-T {VDD} 75 424 0 1 0.2 0.2 {}
+B 5 97.5 427.5 102.5 432.5 {name=MD3 dir=out}
+T {MD3} 75 424 0 1 0.2 0.2 {}
 L 4 80 450 100 450 {}
-B 5 97.5 447.5 102.5 452.5 {name=VSS dir=inout}
-T {VSS} 75 444 0 1 0.2 0.2 {}
+B 5 97.5 447.5 102.5 452.5 {name=MD3B dir=out}
+T {MD3B} 75 444 0 1 0.2 0.2 {}
+L 4 80 470 100 470 {}
+B 5 97.5 467.5 102.5 472.5 {name=VDD dir=inout}
+T {VDD} 75 464 0 1 0.2 0.2 {}
+L 4 80 490 100 490 {}
+B 5 97.5 487.5 102.5 492.5 {name=VSS dir=inout}
+T {VSS} 75 484 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
-T {@name} -40 480 0 0 0.2 0.2 {}
+T {@name} -40 520 0 0 0.2 0.2 {}

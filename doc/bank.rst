@@ -113,11 +113,13 @@ Band shift
 
 band_shift is the input-referred shift of a victim column at +0.72 V at the far end between quiet
 aggressors (63 columns at u = 0, whose DACs mostly short) and busy ones (all at u = 0.9). The bank bench
-first runs one transistor column on the bank, quiet for a frame and then busy, and records the current
-it draws from every line. A second run at a RELTOL of 1e-5 holds the bank, the five lines of 64
-segments, the transistor victim at column 64, and the recorded currents copied into columns 1 to 63.
-Both runs start from the operating point at full supply and release RSTN after four cycles, because
-the bank's start-up is judged on refbank_ac and in convert. The recorded currents are thinned to the
+runs the quiet and the busy case as two pipelines side by side, one thread each. Each first runs one
+transistor column on the bank, at u = 0 or at u = 0.9, and records the current it draws from every
+line. A second run at a RELTOL of 1e-5 holds the bank, the five lines of 64 segments, the transistor
+victim at column 64, and the recorded currents copied into columns 1 to 63; the victim's word of
+frame 0 is read in each case. Every run starts from the operating point at full supply and releases
+RSTN after four cycles, because the bank's start-up is judged on refbank_ac and in convert, and ends
+once frame 0's word is out. The recorded currents are thinned to the
 points that linear interpolation needs within 25 nA, since every corner of a PWL source is a
 breakpoint of the victim run; the bench prints the largest charge this loses in one cycle (0.36 fC
 at tt, against about 70 fC a column).
@@ -143,7 +145,11 @@ few percent of that droop in the 19 ns before the columns' switches open. The ro
        369), and the far reference error reaches -12.53 mV busy against -0.26 mV quiet (bank bench, tt,
        schematic, in its first form with a supply ramp and RSTN released at 1070 ns). The proxy deck of
        attempt 2 gives -12.3 mV on the same bank. The bench in its present form, from the operating
-       point, gives 1.757 LSB (367.03 and 369.83 levels) and -12.45 mV against -0.24 mV.
+       point, gives 1.757 LSB (367.03 and 369.83 levels) and -12.45 mV against -0.24 mV. With the
+       third stage, whose Cd3 DAC at first drew d2's charge in the two-stage mode too, CI gave 1.856
+       LSB (-20.52 mV); with that DAC masked while stage 3 is off, and the quiet and busy cases in two
+       pipelines, the bench gives 1.782 LSB at tt (367.03 and 369.87 levels, -12.70 mV against
+       -0.29 mV).
    * - 2
      - five sizings of the same topology: a 670 Ω ladder unit (1.2 mA through both pass devices),
        800 µA tails, larger pass devices, 36 units between the lines, and longer gate resistors

@@ -286,3 +286,27 @@ with one version of the bank and 8.41 mV with the next, because every device ahe
 the netlist takes its own draws and so shifts the comparator's. Over 90 samples the sigma is 8.24 mV.
 The row holds with the committed bank, and its margin is thin against the row's 10 mV: a comparator with
 less offset is the cure, not another order of the netlist.
+
+Stage 3's d2 DAC drawing reference charge while stage 3 is off
+--------------------------------------------------------------
+
+Stage 3 was built from the int2 cell with its Cd3 DAC on MASK2, stage 2's own mask. In the
+specification mode stage 3 is unbiased and held in reset, yet that DAC still switched Cd3 between
+REFP and REFN with every d2, so each column drew the charge of Cd3 from the bank for nothing. In the
+fresh-clone CI run of 1209db5 band_shift at tt rose from 1.757 to 1.856 LSB and the far reference error
+from -12.45 to -20.52 mV. The clock generator now latches MASK2 or RST3 into a mask of its own, MD3, for
+that DAC: it equals M2 while ON3 is high, because RST3 then rises only in MASK2's cycle, and it masks
+the DAC while stage 3 is held. The bank bench at tt gives 1.782 LSB and -12.70 mV.
+
+CI past its time limit
+----------------------
+
+With the third stage and its benches, the fresh-clone CI run of 1209db5 took about 126 minutes and the
+landing CI was stopped at 120. Two things set its length. The planted fault on Cr2 runs the model bench
+at four corners in a copy of the project with one core (signoff shares the cores among the five faults),
+and each model bench ran its block decks one after another, about 12 minutes a corner. The bank bench
+ran its aggressor and victim runs in turn, up to 60 minutes a corner with every core busy. The model's
+block decks, comparator samples and worst-sign searches now run side by side (3.6 minutes at tt, same
+figures), convert simulates its blocks while its converter deck runs, the bank bench runs its quiet and
+busy cases as two pipelines (37 minutes at tt with five other runs on the machine), and the project
+rows with the longest benches come first in signoff/antova.toml, so that signoff starts them early.

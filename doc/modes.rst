@@ -253,8 +253,10 @@ before the third stage (convert, tt). The 21 µW come from stage 3's switch gate
 phases and from quantizer 3, whose comparators are still clocked. Gating quantizer 3's clock with
 ON3 would save about 8 µW, and separate phase drivers for stage 3 the rest. The power row holds.
 
-Stage 3's Cd3 DAC still takes d2 from REFP and REFN while stage 3 is unbiased, because it shares
-MASK2 with stage 2. Each column then loads the bank with the charge of Cd3 as well, and the bank
+Stage 3's Cd3 DAC first took d2 from REFP and REFN while stage 3 was unbiased, because it shared
+MASK2 with stage 2. Each column then loaded the bank with the charge of Cd3 as well, and the bank
 bench's band_shift at tt rose from 1.757 LSB before the third stage to 1.856 LSB (far reference
-error -20.52 mV busy against -12.45 mV before), in the fresh-clone CI run of 1209db5. A mask of Cd3's
-DAC held while ON3 is low removes that load; it is not built yet.
+error -20.52 mV busy against -12.45 mV before), in the fresh-clone CI run of 1209db5. The clock
+generator now gives Cd3's DAC a mask of its own, MD3, latched from MASK2 or RST3: while ON3 is high
+RST3 rises only in MASK2's cycle, so MD3 is M2, and while stage 3 is held in reset MD3 masks the DAC
+in every cycle. band_shift at tt is then 1.782 LSB (far reference error -12.70 mV; bank bench, tt).

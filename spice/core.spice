@@ -4,7 +4,7 @@
 + D1P D1N D2P D2N D3P D3N V1P V1N V2P V2N V3P V3N VDD VSS
 
 xclock CLK RST1 RST2 MASK1 MASK2 RST3 MASK3 p1 p1b p2 p2b p1e p1eb p2e p2eb ckc
-+ r1 r1b r2 r2b r3 r3b m1 m1b m2 m2b m3 m3b VDD VSS clkgen
++ r1 r1b r2 r2b r3 r3b m1 m1b m2 m2b m3 m3b md3 md3b VDD VSS clkgen
 
 xbias IBIAS ib1 ib2 ib3 ON3 vcmi VDD VSS bias
 
@@ -16,7 +16,9 @@ xstage2 V1P V1N REFP REFN VCM vcmi ib2 D1P D1N m1 m1b D2P D2N m2 m2b r2 r2b
 
 * Stage 3 is the stage-2 integrator as it is, one cycle later: it samples V2, takes d2 back
 * through Cd3 and d3 through Cr3, and is held in reset with its bias off while ON3 is low.
-xstage3 V2P V2N REFP REFN VCM vcmi ib3 D2P D2N m2 m2b D3P D3N m3 m3b r3 r3b
+* Its d2 DAC takes MD3, which is M2 while stage 3 runs and masks it while RST3 holds stage 3,
+* so that in the two-stage mode Cd3 draws no charge from REFP and REFN.
+xstage3 V2P V2N REFP REFN VCM vcmi ib3 D2P D2N md3 md3b D3P D3N m3 m3b r3 r3b
 + p1 p1b p2 p2b p1e p1eb p2e p2eb V3P V3N VDD VSS int2
 
 * every quantizer decides on the bank's thresholds
@@ -50,6 +52,8 @@ cwire_r3 r3 VSS 10f
 cwire_r3b r3b VSS 10f
 cwire_m3 m3 VSS 10f
 cwire_m3b m3b VSS 10f
+cwire_md3 md3 VSS 10f
+cwire_md3b md3b VSS 10f
 cwire_vcmi vcmi VSS 10f
 
 .ends

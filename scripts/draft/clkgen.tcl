@@ -27,6 +27,8 @@ port M2 out
 port M2B out
 port M3 out
 port M3B out
+port MD3 out
+port MD3B out
 port VDD io
 port VSS io
 proc inv {name in out wn wp l why} {
@@ -114,3 +116,12 @@ foreach i {1 2 3} {
     inv KP$i kq$i kq${i}b 0.42 0.84 0.15 {predriver of the true output}
     inv KQ$i kq${i}b M$i 1 2.4 0.15 {drives 60 fF}
 }
+
+# Mask of d2 onto stage 3's Cd3: MASK2's cycle, as stage 2's own d2, and every cycle in which
+# RST3 holds stage 3 in reset, so that an unbiased stage 3 draws no reference charge from the
+# bank in the two-stage mode. While ON3 is high RST3 rises only in MASK2's cycle, so MD3 is M2.
+nor2 KN4 MASK2 RST3 kin4 {input gate, minimum NMOS, PMOS doubled for the series pair}
+latch KL4 kin4 kq4 p1m p1n
+inv KO4 kq4 MD3B 1 2.4 0.15 {drives 60 fF}
+inv KP4 kq4 kq4b 0.42 0.84 0.15 {predriver of the true output}
+inv KQ4 kq4b MD3 1 2.4 0.15 {drives 60 fF}
