@@ -41,8 +41,22 @@ convert: netlists logic layout
 tcltest:
 	$(TCLSH) tests/run.tcl
 
+# Every configuration in a signoff run of its own, side by side; the first prints as it goes and
+# the others' logs follow it. signoff starts one run a worker in the order of the rows, and most
+# benches are one ngspice thread, so it gets twice as many workers as the machine has cores: the
+# long converter and bank benches then start at once instead of after the short ones, and each
+# planted fault, which gets the workers divided by the number of faults, has more than one.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 signoff: netlists logic layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build; first=""; pids=(); \
+	for config in $(CONFIGS); do \
+	    if [ -z "$$first" ]; then first=$$config; signoff run -j $(SIGNOFF_JOBS) $$config & \
+	    else signoff run -j $(SIGNOFF_JOBS) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & fi; \
+	    pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do [ "$$config" = "$$first" ] || cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
