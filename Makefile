@@ -89,14 +89,17 @@ crossings: netlists logic layout
 	signoff sim benches/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # the three-stage modes at the corners that CI leaves out, and a change from the specification
-# mode to high resolution and back, recorded in doc/modes.rst, not in CI
+# mode to high resolution and back, side by side, recorded in doc/modes.rst, not in CI
 .PHONY: modes
 modes: netlists logic layout
-	signoff sim benches/modes.toml convert_fast --corner tt,ss_hot -j $(JOBS) --out build/modes/fast; \
-	signoff sim benches/modes.toml convert_fine --corner ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/modes/fine; \
-	signoff sim benches/modes.toml mode_change --corner tt --out build/modes/change; \
+	status=0; \
+	signoff sim benches/modes.toml convert_fast --corner tt,ss_hot -j 2 --out build/modes/fast & fast=$$!; \
+	signoff sim benches/modes.toml convert_fine --corner ss_cold,ss_hot,ff_hot -j 3 --out build/modes/fine & fine=$$!; \
+	signoff sim benches/modes.toml mode_change --corner tt --out build/modes/change & change=$$!; \
+	wait $$fast || status=1; wait $$fine || status=1; wait $$change || status=1; \
 	grep -H -E '^(max_error_lsb9|decimator_mismatches|model_diff_mv|v2_hold_mv|power_mw|frame[0-9]_[a-z0-9]*) =' \
-	    build/modes/*/spec/*/*/command.log
+	    build/modes/*/spec/*/*/command.log; \
+	exit $$status
 
 # device area of each block of the analog core, for the datasheet's estimate
 .PHONY: area
