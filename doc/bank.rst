@@ -149,7 +149,9 @@ few percent of that droop in the 19 ns before the columns' switches open. The ro
        third stage, whose Cd3 DAC at first drew d2's charge in the two-stage mode too, CI gave 1.856
        LSB (-20.52 mV); with that DAC masked while stage 3 is off, and the quiet and busy cases in two
        pipelines, the bench gives 1.782 LSB at tt (367.03 and 369.87 levels, -12.70 mV against
-       -0.29 mV).
+       -0.29 mV). The fresh-clone CI run of 1b018bb gives the same at tt, 2.712 LSB at ss_hot (-17.30
+       against +0.85 mV) and 2.128 LSB at ff_hot (-17.08 against -1.87 mV); its busy victim run at
+       ss_cold stopped with a time step too small at 727 ns (doc/design_failures.rst).
    * - 2
      - five sizings of the same topology: a 670 Ω ladder unit (1.2 mA through both pass devices),
        800 µA tails, larger pass devices, 36 units between the lines, and longer gate resistors

@@ -179,13 +179,13 @@ Conversion modes
      - 17 cycles, 1.176 MS/s
      - 408
      - 51.97 dB
-     - 0.863 mW
+     - 0.862 mW
    * - high resolution
      - 01
      - 17 cycles, 1.176 MS/s
      - 3672
      - 60.73 dB (row of 62 dB missed)
-     - 1.046 mW
+     - 1.047 mW
    * - high speed
      - 10
      - 9 cycles, 2.222 MS/s
@@ -195,20 +195,20 @@ Conversion modes
 
 Levels come from the ideal bench (model with ideal blocks). The model SNDR is for a -1 dBFS sine at
 bin 1021 of 4096 with tt's block parameters and three-sigma terms (model bench, tt). Power is the
-column plus its share of the bank, from convert, convert_fine and convert_fast at tt on the extracted
-core, at d9bce7f. doc/modes.rst holds the other corners and the change of mode.
+column plus its share of the bank, from convert and convert_fine at tt in the CI run of 1b018bb and
+convert_fast at tt by hand at 008fa96, on the extracted core. doc/modes.rst holds the other corners and the change of mode.
 
 Results
 -------
 
-The rows of the reference bank and every converter row on it come from ``signoff sim`` runs at commit
-5553925 (the README gives the figures of every row of that commit). The other figures below come from
-one ``bash .ci/run`` in a fresh clone of commit 3e653f2, before the bank, unless the table names
-another run. Rows with
-"every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
-ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated:
-the extracted layout of the integrator-1 core with every other block from its schematic, the
-schematic alone, the real-number model, or the logic in Icarus or the OpenROAD flow.
+The figures below come from one ``bash .ci/run`` in a fresh clone of commit 1b018bb, which ended with
+exit status 0 after 92 minutes: SIGNOFF OPEN for signoff/antova.toml, with band_shift and
+model_sndr_high_resolution open on signoff/pending, and SIGNOFF PASS for signoff/int1_core.toml. Rows
+with "every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
+ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated: the
+extracted layout of the integrator-1 core with every other block from its schematic, the schematic
+alone, the real-number model, or the logic in Icarus or the OpenROAD flow. Every converter bench takes
+its references and thresholds from the bank.
 
 .. list-table::
    :header-rows: 1
@@ -220,39 +220,47 @@ schematic alone, the real-number model, or the logic in Icarus or the OpenROAD f
      - Bench, corners, source
    * - function_typical
      - ≤ 4 LSB
-     - 0.807 LSB
-     - convert, tt, extracted core
+     - 0.753 LSB
+     - convert, tt, extracted core, on the bank
    * - dc_codes
      - ≤ 4 LSB
-     - 0.807 (tt), 0.753 (ss_cold), 0.502 (ss_hot), 0.753 (ff_hot)
+     - 0.753 (tt), 0.807 (ss_cold), 0.395 (ss_hot), 0.502 (ff_hot)
      - convert, every corner, extracted core
    * - startup
      - ≤ 4 LSB
-     - 0.565 (tt, ss_hot), 0.690 (ss_cold), 1.945 (ff_hot)
+     - 0.565 (tt, ff_hot), 0.690 (ss_cold, ss_hot)
      - convert, every corner, extracted core
    * - power
      - ≤ 4.6 mW
-     - 0.823 mW
+     - 0.8615 mW (column 0.8246, bank share 0.0369)
      - convert, tt, extracted core
    * - agreement
      - ≤ 2 LSB
-     - 1.255 (tt), 0.627 (ss_cold), 0 (ss_hot, ff_hot) LSB
-     - convert against the model with the same corner's block parameters
+     - 0.627 (tt, ss_hot, ff_hot), 1.255 (ss_cold) LSB
+     - convert against the model with the same run's block parameters
+   * - v1_hold
+     - ≤ 10 mV
+     - 1.096 (tt) to 1.460 mV (ss_cold)
+     - convert, every corner, extracted core
+   * - convert_words
+     - 0
+     - 0 at every corner
+     - convert, every corner, extracted core
    * - ota1_gain
      - ≥ 60 dB
      - 63.86 (ff_hot) to 69.42 dB
      - ota1_ac, every corner, extracted core
    * - ota1_pm
      - ≥ 60°
-     - 71.77° (ff_hot) to 72.20°
+     - 71.77° (ff_hot) to 72.21°
      - ota1_ac, every corner, extracted core
    * - ota1_cm_pm
      - ≥ 45°
-     - 90.93° (ff_hot) to 93.84°
+     - 90.95° (ff_hot) to 93.86°
      - ota1_ac, every corner, extracted core
    * - int1_settling
      - ≤ 20 ns
-     - 13.44 (tt) to 15.65 ns (ss_cold)
+     - 13.34 (tt) to 15.95 ns (ss_cold)
      - int1_step, every corner, extracted core
    * - ota2_pm
      - ≥ 60°
@@ -264,28 +272,76 @@ schematic alone, the real-number model, or the logic in Icarus or the OpenROAD f
      - ota2_ac, every corner, schematic
    * - comp_offset
      - σ ≤ 10 mV
-     - σ 7.78 mV
+     - σ 8.41 mV
      - comp_offset, tt, 30 fixed-seed samples, schematic
+   * - ota1_offset
+     - σ ≤ 1 mV
+     - σ 0.905 mV
+     - ota1_offset, tt, 30 fixed-seed samples, extracted core
+   * - ota2_offset
+     - σ ≤ 2.4 mV
+     - σ 2.186 mV
+     - ota2_offset, tt, 30 fixed-seed samples, schematic
+   * - clock_gap_12, clock_gap_21
+     - 1 to 3 ns
+     - 1.154 to 2.358 ns, 1.176 to 2.388 ns
+     - clkgen_check, every corner, schematic
+   * - reset_outside_phi1, logic_words
+     - 0
+     - 0 at every corner
+     - clkgen_check, logic_cosim, every corner, schematic
    * - model_sndr
      - ≥ 48 dB
-     - 52.02 (tt), 50.77 (ss_cold), 50.86 (ss_hot), 51.16 (ff_hot) dB
-     - model, every corner, model with that corner's block parameters and three-sigma terms
+     - 51.97 (tt), 51.97 (ss_cold), 51.74 (ss_hot), 51.74 (ff_hot) dB
+     - model, every corner, that corner's block parameters and three-sigma terms
    * - model_sndr_stretch
      - ≥ 51 dB (stretch)
-     - met at tt and ff_hot, missed by 0.23 dB at ss_cold and 0.14 dB at ss_hot
+     - met at every corner, as above
+     - model
+   * - model_sndr_high_resolution
+     - ≥ 62 dB
+     - 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed
+     - model, as above
+   * - model_sndr_high_speed
+     - ≥ 51 dB
+     - 53.41 (tt), 53.55 (ss_cold), 52.72 (ss_hot), 52.42 dB (ff_hot)
      - model, as above
    * - ideal_levels
      - 408
-     - 408.000
-     - ideal, model with ideal blocks, 4001-point DC sweep
+     - 408
+     - ideal, model with ideal blocks, 817-point DC sweep
    * - ideal_sqnr
      - ≤ 0.5 dB
-     - 0.107 dB (53.081 dB against 52.974 dB)
+     - 0.041 dB
      - ideal, model with ideal blocks, -1 dBFS at bin 13 of 4096
+   * - ideal_equation
+     - 0
+     - 0 in every mode
+     - ideal
+   * - ideal_levels_high_resolution, ideal_levels_high_speed
+     - 3672, 540
+     - 3672, 540
+     - ideal
+   * - fast_dc_codes
+     - ≤ 4 LSB
+     - 0.305 (ss_cold), 0.474 LSB (ff_hot)
+     - convert_fast, extracted core
+   * - fast_words
+     - 0
+     - 0 at ss_cold and ff_hot
+     - convert_fast, extracted core
+   * - fine_agreement
+     - ≤ 1.56 mV
+     - 0.871 mV
+     - convert_fine against the model, tt
+   * - fine_words
+     - 0
+     - 0
+     - convert_fine, tt
    * - decimator_bench
      - 0
      - 0 failures over 446 frames in every mode, with mode changes, wakes and saturation
-     - decimator, RTL against the design equations in Icarus, at d9bce7f
+     - decimator, RTL against the design equations in Icarus
    * - decimator_reset
      - 0
      - 0 unknown outputs over 387 checked edges
@@ -296,40 +352,31 @@ schematic alone, the real-number model, or the logic in Icarus or the OpenROAD f
      - flow, OpenROAD on sky130hd
    * - flow_setup
      - ≥ 0 ns
-     - 2.158 ns (slow), 4.072 ns (fast)
+     - 0.956 ns (slow), 4.191 ns (fast)
      - flow, with a 5% derate
    * - flow_hold
      - ≥ 0 ns
-     - 0.850 ns (slow), 0.277 ns (fast)
+     - 0.871 ns (slow), 0.250 ns (fast)
      - flow, with a 5% derate
    * - bank_pm
      - ≥ 60°
-     - 66.38° (ff_hot) to 71.61° (ss_hot)
+     - 66.38° (ff_hot) to 71.61°
      - refbank_ac, every corner, schematic
    * - bank_startup
      - ≤ 1000 ns
-     - 558 (ss_cold) to 750 ns (ss_hot)
+     - 557.8 (ss_cold) to 749.7 ns (ss_hot)
      - refbank_ac, every corner, schematic
    * - band_shift
      - ≤ 0.25 LSB
-     - 1.757 LSB at tt, missed
-     - bank, schematic (doc/bank.rst), at 2157ce1
+     - 1.782 (tt), 2.712 (ss_hot), 2.128 LSB (ff_hot), missed; no figure at ss_cold, where the busy victim run stopped with a time step too small
+     - bank, schematic, extracted core in the victim (doc/bank.rst)
 
-The rows of the three-stage modes are in doc/modes.rst.
+The rows of the three-stage modes at the other corners are in doc/modes.rst.
 
-The stretch row model_sndr_stretch gates nothing and is missed at ss_cold and ss_hot. At those
-corners the comparators trip 44 and 34 mV inside their nominal ±0.2 V, of which 20 mV is the
-ladder following the 1.62 V supply, and the three-sigma terms cost another 0.9 and 1.1 dB. The
-model's thermal noise is an estimate: a fixed-seed Gaussian added to each input sample, sized from
-the kT/C of Cs1 and a .noise run of the integrator network at the bench's corner (857 µV a sample at
-tt).
-
-The project's own rows hold as well: v1_hold (at most 10 mV) is 0.874 to 1.914 mV, convert_words and
-logic_words are 0 at every corner, the clock generator's non-overlap gaps are 1.10 to 2.29 ns against
-1 to 3 ns, the stage-1 reset stays out of φ1 of cycle 0 at every corner, and the offsets of OTA1 and
-OTA2 have σ of 0.816 mV (at most 1 mV) and 2.056 mV (at most 2.4 mV) over 30 fixed-seed samples at tt.
+The model's thermal noise is an estimate: a fixed-seed Gaussian added to each input sample, referred
+through the charge that Cf1 keeps from one cycle to the next (235 to 313 µV a sample, doc/noise.rst).
 The integrator-1 core passes drc and lvs, and its phase margin alone with bench bias is 71.51° to
-72.14° at tt, ss_cold and ff_hot.
+72.14° at tt, ss_cold and ff_hot (signoff/int1_core.toml, same CI run).
 
 Codes at typical
 ----------------
@@ -349,14 +396,14 @@ Codes at typical
    * - Code
      - 366
      - -366
-     - 261
+     - 262
      - -262
      - 158
      - -158
-     - 53
+     - 52
      - -52
 
-The codes come from convert at tt on the extracted core. The first word after the supply ramp, for
+The codes come from convert at tt on the extracted core, on the bank, in the CI run of 1b018bb. The first word after the supply ramp, for
 0.41 V, is 210 (0.565 LSB from the ideal). A fixed-seed mismatch run of ten samples at tt stays within
 1.542 LSB (``make mismatch``), and every block's shortest bench holds its rows at four crossing
 corners of supply and temperature (``make crossings``).
@@ -379,30 +426,31 @@ sequencer and decimator run in d_cosim there and draw nothing.
      - Power (mW)
    * - tt
      - 1.80
-     - 0.805
+     - 0.825
      - 0.037
-     - 0.842
+     - 0.862
    * - ss_cold
      - 1.62
-     - 0.690
+     - 0.705
      - 0.032
-     - 0.722
+     - 0.737
    * - ss_hot
      - 1.62
-     - 0.711
+     - 0.727
      - 0.032
-     - 0.743
+     - 0.759
    * - ff_hot
      - 1.98
-     - 0.939
+     - 0.969
      - 0.042
-     - 0.981
+     - 1.010
 
-The table comes from convert at commit 5553925, before the third stage. With stage 3 in place and
-unbiased, the specification mode at tt draws 0.826 mW in the column and 0.863 mW with the bank's share
-(convert, tt, at d9bce7f). The 21 µW more come from stage 3's switch gates on the clock phases and
-from quantizer 3, whose comparators are still clocked; stage 3's OTA draws nothing. The high-speed
-mode at tt draws 1.010 mW in the column and 1.047 mW with the bank's share (convert_fast, tt).
+The table comes from convert in the CI run of 1b018bb, in the specification mode with stage 3 in
+place and unbiased. Against the two-stage converter before it (0.805 mW in the column at tt, at
+5553925) the column draws 20 µW more, from stage 3's switch gates on the clock phases and from
+quantizer 3, whose comparators are still clocked; stage 3's OTA draws nothing. The high-resolution
+mode at tt draws 1.010 mW in the column and 1.047 mW with the bank's share (convert_fine, tt, same CI
+run), and the high-speed mode 1.010 and 1.047 mW (convert_fast, tt, run by hand at 008fa96).
 
 The logic adds 659 µW at the kit's typical Liberty corner (25 C, 1.8 V), 143 µW before the third stage. That figure is OpenSTA's
 estimate with its default switching activity, not a simulation, and the flow reports it at that one
@@ -483,7 +531,7 @@ Six planted faults, each a patch applied to a copy, must be caught:
    * - the clock generator's reset flip-flop with both latches transparent in φ1
      - reset_outside_phi1
    * - Cr2 of three units in place of two
-     - model_sndr (46.05 to 46.40 dB)
+     - model_sndr (46.25 to 46.32 dB)
    * - the integrator-1 core drawn without the via that lands CMGATE on the sink gates
      - lvs of int1_core
    * - the decimator's stage-2 weight of 1 in place of 2
@@ -491,7 +539,7 @@ Six planted faults, each a patch applied to a copy, must be caught:
    * - the decimator's stage-3 weight of 3 in place of 4
      - decimator_bench (104 failures)
    * - the bank's REFP buffer without its compensation
-     - bank_pm (16.5° at tt)
+     - bank_pm (13.49° to 29.05°)
 
 Longer runs are make targets outside CI: ``make modes`` (doc/modes.rst), ``make mismatch`` (doc/mismatch.rst), ``make crossings``
 (doc/crossings.rst), ``make flow``, ``make area`` and ``make plots``.

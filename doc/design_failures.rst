@@ -310,3 +310,23 @@ block decks, comparator samples and worst-sign searches now run side by side (3.
 figures), convert simulates its blocks while its converter deck runs, the bank bench runs its quiet and
 busy cases as two pipelines (37 minutes at tt with five other runs on the machine), and the project
 rows with the longest benches come first in signoff/antova.toml, so that signoff starts them early.
+
+With those changes CI ran signoff with twice as many workers as cores, so that the long benches start
+at once. In the fresh-clone CI run of 73c8fc5 every run then had about half a core: the converter
+deck at each corner and the high-speed converter at ss_cold and ff_hot ran past their 50-minute time-outs
+and the flow its 15-minute one, so their rows gave no value and the run ended SIGNOFF FAIL after 83
+minutes (the bank bench took 61 to 64 minutes a corner, convert_fine 65, the model bench 19, the
+faults 8). The time-outs now allow for that load: 100 minutes for each converter bench, 45 for the
+model bench and the flow. A time-out is how long a run may take, not a limit of the specification.
+
+With those time-outs the fresh-clone CI run of 1b018bb ended with exit status 0 after 92 minutes:
+the converter runs took about 80 minutes a corner, and every row gave its figure but one.
+
+The bank bench's busy victim run at ss_cold
+-------------------------------------------
+
+In the CI run of 1b018bb the bank bench's busy victim run at ss_cold stopped at 727 ns with a time step
+too small at the branch of vpin_thl, the source that feeds the THL line's pin, so band_shift has no
+figure at ss_cold in that run; the same bench gave 2.122 LSB there at 1209db5, before the Cd3 mask and
+the two pipelines. The cause has not been found yet: the run was not repeated in this session, and the
+row stays on signoff/pending with the failure named. The other three corners gave their figures.

@@ -23,16 +23,16 @@ A third stage, the stage-2 integrator again, integrates the stage-2 error throug
 
 Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss, and a note on a locked row text.
 
-The figures below come from `signoff sim` runs of each bench at the corners named, at commit 5553925, except the rows of the third stage and its modes, power, the bank bench and the logic, which come from runs at d9bce7f and 2157ce1 (convert at tt gave the same codes at d9bce7f as before). The mode-change run and the modes at the other corners are in doc/modes.rst. A fresh-clone `bash .ci/run` of commit 1209db5 (empty HOME, CI=true, nothing beside it) gave "83 passed, 0 failed" in the Tcl and Icarus tests and 38 of 40 rows of signoff/antova.toml met, band_shift and model_sndr_high_resolution open as on signoff/pending, after 4739 s for the rows alone. The bank bench took up to 60 minutes a corner under that load, so its time-out is now 100 minutes, and CI runs far past the 30-minute aim. The run ended with exit status 0 after about 126 minutes on 8 cores: SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows, 5 of 5 faults in 2652 s, most of it the Cr2 fault's model bench at four corners in turn) and SIGNOFF PASS for signoff/int1_core.toml.
+The figures below come from one fresh-clone `bash .ci/run` of commit 1b018bb (empty HOME, CI=true, nothing else on the 8-core machine), unless a row names another run. It gave "83 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows met in 5078 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 450 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 92 minutes, far past the 30-minute aim. In that run the bank bench's busy victim run at ss_cold stopped with a time step too small at 727 ns, so band_shift has no figure at ss_cold (on signoff/pending). The mode-change run and the modes at the other corners are in doc/modes.rst.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
 | function_typical | ≤ 4 LSB | 0.753 LSB | convert, tt, extracted core, on the bank |
 | dc_codes | ≤ 4 LSB | 0.753 (tt), 0.807 (ss_cold), 0.395 (ss_hot), 0.502 (ff_hot) LSB | convert, every corner, extracted core, on the bank |
 | startup | ≤ 4 LSB | 0.565 (tt, ff_hot), 0.690 (ss_cold, ss_hot) LSB | convert, every corner, extracted core |
-| power | ≤ 4.6 mW | 0.863 mW (column 0.826, bank share 0.037), specification mode with stage 3 unbiased; 1.047 mW in the high-speed mode, 1.046 mW in the high-resolution mode | convert, convert_fast, convert_fine, tt, extracted core |
+| power | ≤ 4.6 mW | 0.8615 mW (column 0.8246, bank share 0.0369), specification mode with stage 3 unbiased; 1.0467 mW in the high-resolution mode (convert_fine, tt); 1.047 mW in the high-speed mode (convert_fast, tt, run by hand at 008fa96) | convert, tt, extracted core |
 | agreement | ≤ 2 LSB | 0.627 (tt, ss_hot, ff_hot), 1.255 (ss_cold) LSB | convert against the model with the same run's block parameters |
-| v1_hold | ≤ 10 mV | 1.086 (tt), 1.453 (ss_cold), 1.402 (ss_hot), 1.282 (ff_hot) mV | convert, every corner, extracted core |
+| v1_hold | ≤ 10 mV | 1.096 (tt), 1.460 (ss_cold), 1.401 (ss_hot), 1.299 (ff_hot) mV | convert, every corner, extracted core |
 | convert_words | 0 | 0 at every corner | convert, every corner, extracted core |
 | ota1_gain | ≥ 60 dB | 63.86 (ff_hot) to 69.42 dB | ota1_ac, every corner, extracted core |
 | ota1_pm | ≥ 60° | 71.77° (ff_hot) to 72.21° | ota1_ac, every corner, extracted core |
@@ -42,10 +42,10 @@ The figures below come from `signoff sim` runs of each bench at the corners name
 | ota2_pm | ≥ 60° | 74.93° (ff_hot) to 77.36° | ota2_ac, every corner, schematic |
 | ota2_cm_pm | ≥ 45° | 78.99° (ff_hot) to 81.15° | ota2_ac, every corner, schematic |
 | comp_offset | σ ≤ 10 mV | σ 8.41 mV | comp_offset, tt, 30 fixed-seed samples, schematic |
-| ota1_offset | σ ≤ 1 mV | σ 0.807 mV | ota1_offset, tt, 30 fixed-seed samples, extracted core |
-| ota2_offset | σ ≤ 2.4 mV | σ 2.207 mV | ota2_offset, tt, 30 fixed-seed samples, schematic |
-| clock_gap_12, clock_gap_21 | 1 to 3 ns | 1.47, 1.48 ns at tt | clkgen_check, schematic |
-| reset_outside_phi1, logic_words | 0 | 0 at tt | clkgen_check, logic_cosim, schematic |
+| ota1_offset | σ ≤ 1 mV | σ 0.905 mV | ota1_offset, tt, 30 fixed-seed samples, extracted core |
+| ota2_offset | σ ≤ 2.4 mV | σ 2.186 mV | ota2_offset, tt, 30 fixed-seed samples, schematic |
+| clock_gap_12, clock_gap_21 | 1 to 3 ns | 1.154 to 2.358 ns, 1.176 to 2.388 ns (ff_hot lowest) | clkgen_check, every corner, schematic |
+| reset_outside_phi1, logic_words | 0 | 0 at every corner | clkgen_check, logic_cosim, schematic |
 | model_sndr | ≥ 48 dB | 51.97 (tt), 51.97 (ss_cold), 51.74 (ss_hot), 51.74 (ff_hot) dB | model, every corner, that corner's block parameters and three-sigma terms |
 | model_sndr_stretch | ≥ 51 dB (stretch) | met at every corner, as above | model |
 | ideal_levels | 408 | 408 | ideal, model with ideal blocks, 817-point DC sweep |
@@ -54,24 +54,23 @@ The figures below come from `signoff sim` runs of each bench at the corners name
 | ideal_levels_high_resolution, ideal_levels_high_speed | 3672, 540 | 3672, 540 | ideal, 14689- and 2161-point DC sweeps |
 | model_sndr_high_resolution | ≥ 62 dB | 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed (pending) | model, every corner, that corner's block parameters and three-sigma terms |
 | model_sndr_high_speed | ≥ 51 dB | 53.41 (tt), 53.55 (ss_cold), 52.72 (ss_hot), 52.42 dB (ff_hot) | model, as above |
-| fast_dc_codes | ≤ 4 LSB | 0.305 (ss_cold), 0.474 LSB (ff_hot); 0.474 LSB at tt by hand | convert_fast, ss_cold and ff_hot in CI, extracted core, on the bank |
-| fast_words | 0 | 0 at ss_cold, ff_hot and tt | convert_fast, as above |
+| fast_dc_codes | ≤ 4 LSB | 0.305 (ss_cold), 0.474 LSB (ff_hot) | convert_fast, ss_cold and ff_hot, extracted core, on the bank |
+| fast_words | 0 | 0 at ss_cold and ff_hot | convert_fast, as above |
 | fine_agreement | ≤ 1.56 mV | 0.871 mV | convert_fine against the model, tt |
 | fine_words | 0 | 0 | convert_fine, tt |
-| decimator_bench, decimator_reset | 0 | 0, 0 over 446 frames in every mode, mode changes, wakes and saturation | decimator, RTL in Icarus |
-| bank_pm | ≥ 60° | 66.38° (ff_hot), 69.5 (tt), 70.3 (ss_cold), 71.61° (ss_hot) | refbank_ac, every corner, schematic |
-| bank_startup | ≤ 1000 ns | 643 (tt), 558 (ss_cold), 750 (ss_hot), 709 ns (ff_hot) | refbank_ac, every corner, schematic |
-| band_shift | ≤ 0.25 LSB | 1.856 (tt), 2.122 (ss_cold), 3.368 (ss_hot), 2.309 LSB (ff_hot), missed (pending), in the CI run of 1209db5; 1.757 LSB at tt before the third stage (2157ce1) | bank, every corner, schematic |
+| decimator_bench, decimator_reset | 0 | 0 failures over 446 frames in every mode, mode changes, wakes and saturation; 0 unknown outputs over 387 edges | decimator, RTL in Icarus |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0; setup slack 0.956 ns (slow), 4.191 ns (fast); hold slack 0.871 ns (slow), 0.250 ns (fast) | flow, OpenROAD on sky130hd |
+| bank_pm | ≥ 60° | 66.38° (ff_hot) to 71.61° | refbank_ac, every corner, schematic |
+| bank_startup | ≤ 1000 ns | 557.8 (ss_cold) to 749.7 ns (ss_hot) | refbank_ac, every corner, schematic |
+| band_shift | ≤ 0.25 LSB | 1.782 (tt), 2.712 (ss_hot), 2.128 LSB (ff_hot), no figure at ss_cold (time step too small), missed (pending) | bank, every corner, schematic |
 
-The clock, logic and flow rows were rerun at tt only while the bank was built, because no part of them changed (the flow figures of the previous landing stand: 0 violations, setup slack 2.158 ns, hold slack 0.277 ns). The corners of clkgen_check and logic_cosim are in the CI run.
+The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.28 to 1.37 mA, 20 to 21 µA a column (bank bench, CI run). With the thresholds on a ladder across the buffered reference, the comparators' trip errors fall to 0.45 to 1.75 mV at every corner, and the stretch row is met everywhere. band_shift is missed: 63 busy columns move up to 8.6 pC early in phi2, and at tt the far column's reference is 12.70 mV low at the end of phi2 (0.29 mV with quiet columns), so a victim at +0.72 V reads 1.782 LSB high (17.30 and 17.08 mV, 2.712 and 2.128 LSB at ss_hot and ff_hot). Three attempts and the analysis are in doc/bank.rst.
 
-The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.27 to 1.35 mA, 21 µA a column. With the thresholds on a ladder across the buffered reference, the comparators' trip errors fall to 0.45 to 1.75 mV at every corner, and the stretch row is met everywhere. band_shift is missed: 63 busy columns move up to 8.6 pC early in phi2, and at tt the far column's reference is 12.45 mV low at the end of phi2 (0.24 mV with quiet columns), so a victim at +0.72 V reads 1.757 LSB high. Three attempts and the analysis are in doc/bank.rst.
+The model takes three sigma of the comparator offset from 20 fixed-seed samples at its own corner (11.04 to 11.48 mV of sigma in the CI run), refers the thermal noise through the charge that Cf1 keeps (235 to 313 µV a sample, checked against a seeded transient noise run in doc/noise.rst, an estimate), the input path's 0.4 % lower gain against the DAC path (int1_paths, extracted core), and the bank's reference error per pC of bank charge. convert also counts the per-cycle decisions of the eight frames that differ between transistors and model: 42 to 54 of 256 in the CI run, mostly one decision moved by a cycle next to a threshold. comp_offset's 30 samples depend on the devices ahead of the comparator in the netlist (11.53 mV with one version of the bank, 8.41 mV with the committed one, 8.24 mV over 90 samples), so its margin is thin.
 
-The model now takes three sigma of the comparator offset from 20 fixed-seed samples at its own corner (11.1 to 11.5 mV of sigma), refers the thermal noise through the charge that Cf1 keeps (235 to 313 µV a sample, checked against a seeded transient noise run in doc/noise.rst, an estimate), the input path's 0.4 % lower gain against the DAC path (int1_paths, extracted core), and the bank's reference error per pC of bank charge. convert also counts the per-cycle decisions of the eight frames that differ between transistors and model: 38 to 56 of 256, mostly one decision moved by a cycle next to a threshold. comp_offset's 30 samples depend on the devices ahead of the comparator in the netlist (11.53 mV with one version of the bank, 8.41 mV with the committed one, 8.24 mV over 90 samples), so its margin is thin.
+Stage 3 is the integrator-2 cell on its own bias line. In the specification mode a switch in the bias cell cuts its mirror and a PMOS holds its OTA off, RST3 keeps it in reset, and its d2 DAC switches on a mask of its own, MD3, that the clock generator latches from MASK2 or RST3, so Cd3 draws no reference charge while stage 3 is off. The high-speed converter holds fast_dc_codes at ss_cold and ff_hot (0.305 and 0.474 LSB) and the high-resolution converter agrees with the model within 0.871 mV at tt. The model misses its high-resolution row (60.73 dB at tt against 62) because the bank's data-dependent reference error costs about 9 dB there; without that term the mode gives 69.67 dB. The specification mode draws about 20 µW more than before the third stage (0.8246 against 0.805 mW in the column at tt), from stage 3's switch gates and its still-clocked comparators.
 
-Stage 3 is the integrator-2 cell on its own bias line. In the specification mode a switch in the bias cell cuts its mirror and a PMOS holds its OTA off, and RST3 keeps it in reset. The high-speed converter holds fast_dc_codes at ss_cold and ff_hot (0.305 and 0.474 LSB) and the high-resolution converter agrees with the model within 0.871 mV at tt. The model misses its high-resolution row (60.73 dB at tt against 62) because the bank's data-dependent reference error costs about 9 dB there; without that term the mode gives 69.67 dB. The specification mode draws 21 µW more than before the third stage, from stage 3's switch gates and its still-clocked comparators.
-
-The drawn core measures 23025 µm² (114.55 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. The input pair's p+ ring and the bias resistors' guard rings are tied to VSS by metal, and the extracted netlist holds 1659 fF of wiring capacitance. Six planted faults are caught: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units fails model_sndr, the core drawn without the via that lands CMGATE on the sink gates fails lvs, the decimator's stage-2 weight of 1 and its stage-3 weight of 3 fail decimator_bench, and the bank's REFP buffer without its compensation fails bank_pm (16.5° at tt, run by hand).
+The drawn core measures 23025 µm² (114.55 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. The input pair's p+ ring and the bias resistors' guard rings are tied to VSS by metal, and the extracted netlist holds 1659 fF of wiring capacitance. Six planted faults are caught in the CI run: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units fails model_sndr (46.25 dB at ss_hot), the core drawn without the via that lands CMGATE on the sink gates fails lvs, the decimator's stage-2 weight of 1 and its stage-3 weight of 3 fail decimator_bench (176 and 104 failures), and the bank's REFP buffer without its compensation fails bank_pm (13.49° at ff_hot).
 
 ![Integrator-1 core](doc/int1_core_layout.png)
 
@@ -86,12 +85,12 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 | run the converter at typical and print its codes and errors | `bash scripts/setup.sh && make convert` |
 | run the tests (Tcl and Icarus tests, then `signoff run` on each configuration, then the pending list) | `bash scripts/setup.sh && make test` |
 
-The converter deck runs for about 15 minutes at each corner on one thread, and convert then simulates the blocks that give the model its parameters (a few minutes more). The bank bench runs one column on the bank for two frames and then the victim run at a RELTOL of 1e-5, about 38 minutes at tt on a loaded machine, which sets the length of CI. Several targets are not part of CI:
+convert simulates the blocks that give the model its parameters while its converter deck runs, one thread each; convert took 41 minutes at tt beside five other runs. The bank bench runs its quiet and busy cases as two pipelines side by side, each one transistor column on the bank to record its charge and then the victim run at a RELTOL of 1e-5 (37 minutes at tt beside five other runs). `make test` runs both configurations side by side, each `signoff run` with twice as many workers as cores (`SIGNOFF_JOBS`), so that the long benches start at once; in the CI run of 1b018bb every run then had about half a core, and the converter, the high-resolution converter and the bank bench took about 75 to 80 minutes a corner, which sets the length of CI. Several targets are not part of CI:
 
 | Target | Does |
 |---|---|
 | `make layout` | draws the integrator-1 core into build/layout |
-| `make modes` | convert_fast at tt and ss_hot, convert_fine at ss_cold, ss_hot and ff_hot, and a change from the specification mode to high resolution and back, recorded in doc/modes.rst |
+| `make modes` | side by side, convert_fast at tt and ss_hot, convert_fine at ss_cold, ss_hot and ff_hot, and a change from the specification mode to high resolution and back, recorded in doc/modes.rst |
 | `make mismatch` | the converter with fixed-seed mismatch at tt, recorded in doc/mismatch.rst |
 | `make crossings` | each block's shortest bench at the crossing corners, recorded in doc/crossings.rst |
 | `make flow` | the sequencer and decimator through the stock OpenROAD flow into build/flow |
