@@ -127,8 +127,10 @@ CI runs convert_fast at ss_cold and ff_hot and convert_fine at tt. The other cor
 ``make modes``, which also runs the change of mode below. The tt run of convert_fast was made by hand
 at d9bce7f with the same bench; ss_hot of convert_fast and ss_cold, ss_hot and ff_hot of convert_fine
 have not been run yet. The fresh-clone CI run of 1b018bb, with stage 3's Cd3 DAC on its own mask MD3,
-gave the same figures as the tables here for convert_fast at ss_cold and ff_hot and for convert_fine at
-tt, to the last digit printed.
+gave the same words, errors, model differences and decision counts as the text and tables here for
+convert_fast at ss_cold and ff_hot and for convert_fine at tt. v2_hold and power moved in the third
+digit: convert_fast at ff_hot 1.131 mV, 1.179 and 1.221 mW; convert_fine at tt 0.737 mV, 1.010 and
+1.047 mW; convert_fast at ss_cold unchanged.
 
 In the high-speed mode at tt the eight DC words are ±970, ±695, ±416 and ±139 against the model's
 ±972, ±695, ±416 and ±139 (1.481 mV apart at most), 48 of 192 per-cycle decisions differ from the
