@@ -126,11 +126,17 @@ core, at d9bce7f).
 CI runs convert_fast at ss_cold and ff_hot and convert_fine at tt. The other corners are
 ``make modes``, which also runs the change of mode below. The tt run of convert_fast was made by hand
 at d9bce7f with the same bench; ss_hot of convert_fast and ss_cold, ss_hot and ff_hot of convert_fine
-have not been run yet. The fresh-clone CI run of 1b018bb, with stage 3's Cd3 DAC on its own mask MD3,
+had not been run before ``make modes`` at 1b018bb, whose figures follow. The fresh-clone CI run of 1b018bb, with stage 3's Cd3 DAC on its own mask MD3,
 gave the same words, errors, model differences and decision counts as the text and tables here for
 convert_fast at ss_cold and ff_hot and for convert_fine at tt. v2_hold and power moved in the third
 digit: convert_fast at ff_hot 1.131 mV, 1.179 and 1.221 mW; convert_fine at tt 0.737 mV, 1.010 and
 1.047 mW; convert_fast at ss_cold unchanged.
+
+``make modes`` at 1b018bb (extracted core, on the bank, the six runs side by side) gave for convert_fast
+at tt the same words, errors and decision count as above (v2_hold 0.735 mV, 1.010 and 1.047 mW), and
+at ss_hot words of ±972/-968, 691/-695, ±416 and ±139 against the model's ±972, ±697, ±420 and ±139:
+0.948 LSB of largest error against the row's 4, 0 word mismatches, 4.444 mV from the model (the
+largest of the mode's corners, no row of its own), 30 of 192 decisions apart, v2_hold 1.088 mV.
 
 In the high-speed mode at tt the eight DC words are ±970, ±695, ±416 and ±139 against the model's
 ±972, ±695, ±416 and ±139 (1.481 mV apart at most), 48 of 192 per-cycle decisions differ from the
@@ -171,6 +177,12 @@ band_shift (doc/bank.rst).
      - 29 of 192
      - 1.129
      - 1.178, 1.220
+   * - ss_hot (``make modes`` at 1b018bb)
+     - 0.948
+     - 4.444
+     - 30 of 192
+     - 1.088
+     - 0.892, 0.925
 
 Change of mode
 --------------
