@@ -332,7 +332,7 @@ its references and thresholds from the bank.
      - convert_fast, extracted core
    * - fine_agreement
      - ≤ 1.56 mV
-     - 0.871 mV
+     - 0.871 mV at tt; 1.743 mV at ss_hot and ff_hot in make modes, missed (doc/modes.rst)
      - convert_fine against the model, tt
    * - fine_words
      - 0

@@ -184,11 +184,45 @@ band_shift (doc/bank.rst).
      - 1.088
      - 0.892, 0.925
 
+The high-resolution converter at the corners that CI leaves out (``make modes`` at 1b018bb, extracted
+core, on the bank, the six runs side by side) holds fine_words at every corner and misses
+fine_agreement at ss_hot and ff_hot, where its words lie 14 to 16 levels of 3672 inside the model's at
+±0.514 V (4714 against 4728 at ss_hot, 4726 against 4742 at ff_hot), about 0.3 % of gain. The cause has
+not been analysed yet; the miss stands on signoff/pending.
+
+.. list-table:: convert_fine, extracted core, on the bank, make modes at 1b018bb
+   :header-rows: 1
+
+   * - Corner
+     - Largest error (LSB)
+     - Against the model (mV), limit 1.56
+     - Decisions apart
+     - v2_hold (mV)
+     - Column, with bank share (mW)
+   * - ss_cold
+     - 0.179
+     - 1.089
+     - 92 of 384
+     - 0.441
+     - 0.865, 0.897
+   * - ss_hot
+     - 0.369
+     - 1.743, missed
+     - 81 of 384
+     - 1.175
+     - 0.891, 0.924
+   * - ff_hot
+     - 0.188
+     - 1.743, missed
+     - 74 of 384
+     - 1.126
+     - 1.178, 1.220
+
 Change of mode
 --------------
 
 One transistor run (``make modes``, the mode_change bench at tt, extracted core, on the bank, at
-d9bce7f) converts nine frames: three in the specification mode, three in the high-resolution mode
+d9bce7f, and again at 1b018bb with the same nine words and flags) converts nine frames: three in the specification mode, three in the high-resolution mode
 and three in the specification mode again. The pins change in the middle of frames 2 and 5 and take
 effect at the next boundary.
 

@@ -21,7 +21,7 @@ A third stage, the stage-2 integrator again, integrates the stage-2 error throug
 
 ## Results
 
-Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss, and a note on a locked row text.
+Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss, fine_agreement at ss_hot and ff_hot (1.743 mV against 1.56 in `make modes`, corners outside CI), and a note on a locked row text.
 
 The figures below come from one fresh-clone `bash .ci/run` of commit 1b018bb (empty HOME, CI=true, nothing else on the 8-core machine), unless a row names another run. It gave "83 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows met in 5078 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 450 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 92 minutes, far past the 30-minute aim. In that run the bank bench's busy victim run at ss_cold stopped with a time step too small at 727 ns, so band_shift has no figure at ss_cold (on signoff/pending). The mode-change run and the modes at the other corners are in doc/modes.rst.
 
@@ -54,9 +54,9 @@ The figures below come from one fresh-clone `bash .ci/run` of commit 1b018bb (em
 | ideal_levels_high_resolution, ideal_levels_high_speed | 3672, 540 | 3672, 540 | ideal, 14689- and 2161-point DC sweeps |
 | model_sndr_high_resolution | ≥ 62 dB | 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed (pending) | model, every corner, that corner's block parameters and three-sigma terms |
 | model_sndr_high_speed | ≥ 51 dB | 53.41 (tt), 53.55 (ss_cold), 52.72 (ss_hot), 52.42 dB (ff_hot) | model, as above |
-| fast_dc_codes | ≤ 4 LSB | 0.305 (ss_cold), 0.474 LSB (ff_hot) | convert_fast, ss_cold and ff_hot, extracted core, on the bank |
+| fast_dc_codes | ≤ 4 LSB | 0.305 (ss_cold), 0.474 LSB (ff_hot); 0.474 (tt), 0.948 LSB (ss_hot) in `make modes` at 1b018bb | convert_fast, ss_cold and ff_hot, extracted core, on the bank |
 | fast_words | 0 | 0 at ss_cold and ff_hot | convert_fast, as above |
-| fine_agreement | ≤ 1.56 mV | 0.871 mV | convert_fine against the model, tt |
+| fine_agreement | ≤ 1.56 mV | 0.871 mV (tt, CI); 1.089 (ss_cold), 1.743 (ss_hot, ff_hot, missed, pending) mV in `make modes` at 1b018bb | convert_fine against the model |
 | fine_words | 0 | 0 | convert_fine, tt |
 | decimator_bench, decimator_reset | 0 | 0 failures over 446 frames in every mode, mode changes, wakes and saturation; 0 unknown outputs over 387 edges | decimator, RTL in Icarus |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0; setup slack 0.956 ns (slow), 4.191 ns (fast); hold slack 0.871 ns (slow), 0.250 ns (fast) | flow, OpenROAD on sky130hd |
