@@ -320,13 +320,13 @@ faults 8). The time-outs now allow for that load: 100 minutes for each converter
 model bench and the flow. A time-out is how long a run may take, not a limit of the specification.
 
 With those time-outs the fresh-clone CI run of 1b018bb ended with exit status 0 after 92 minutes:
-the converter runs took about 80 minutes a corner, and every row gave its figure but one.
+the converter runs took about 80 minutes a corner, and every row gave its figures except band_shift at ss_cold.
 
 The bank bench's busy victim run at ss_cold
 -------------------------------------------
 
 In the CI run of 1b018bb the bank bench's busy victim run at ss_cold stopped at 727 ns with a time step
-too small at the branch of vpin_thl, the source that feeds the THL line's pin, so band_shift has no
+too small at the branch of vpin_thl, the 0 V source that joins the THL line's far end to the victim column's pin, so band_shift has no
 figure at ss_cold in that run; the same bench gave 2.122 LSB there at 1209db5, before the Cd3 mask and
 the two pipelines. The cause has not been found yet: the run was not repeated in this session, and the
 row stays on signoff/pending with the failure named. The other three corners gave their figures.
