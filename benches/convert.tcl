@@ -385,6 +385,8 @@ if {$settled * 1e9 > $release - 50.0} {
 # model against transistors: the same blocks simulated in this run, without mismatch or noise
 if {[catch {
     dict set params noise_uv 0
+    # this run puts one column on the bank, so the model draws one column's charge from it
+    dict set params bank_columns 1
     foreach name $model::names {
         if {$name ni {noise_uv noise_seed}} { puts "$name = [dict get $params $name]" }
     }

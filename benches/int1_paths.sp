@@ -1,11 +1,12 @@
 int1_paths: stage-1 charge of the input path against the dac path, integrator 1 with its switches and loads
 
-* The input path comes out about 0.4 % weaker than the dac path although both pass Cs1. The
-* bottom-plate wiring couples to the Cf1 net (vgp, vgn) directly, about 1.2 fF against 0.3 fF
-* to the other side in the extraction, outside the top-plate switch. That coupling sees every
-* move of the bottom plate in both phases: the input's swing onto it in phi1 is returned in
-* phi2, and only the change of the dac level stays. It adds to Cs1 for the reference and not
-* for the input, so no Cs1/Cf1 ratio error can show it.
+* The bottom-plate wiring couples to the Cf1 net (vgp, vgn) directly, about 1.2 fF against 0.3 fF
+* to the other side in the extraction, outside the top-plate switch. That coupling sees every move
+* of the bottom plate: the move onto the input in phi1 is returned in phi2, so only the change of
+* the dac level from one phi2 to the next stays, and over a frame it sums to the difference of the
+* last and first levels. A single dac step counts it as gain, about 0.4 %, which the converter
+* does not show. Each path is therefore measured over two cycles that end on the dac level they
+* start from: dac +1 then 0 against -1 then 0, and input +0.72 V then 0 against -0.72 V then 0.
 
 .include $ROOT/spice/int1.spice
 
@@ -36,12 +37,14 @@ vm1 m1_source 0 0
 vm1b m1b_source 0 {vdd}
 
 * one integration a cycle, decisions set 1.5 ns after P2 falls and inputs in the gap after P1 falls
-*   cycle 20: u = 0, d1 = 0          cycle 21: u = 0, d1 = -1        cycle 22: u = 0, d1 = +1
-*   cycle 23: u = +0.72 V, d1 = 0    cycle 24: u = -0.72 V, d1 = 0   cycle 25: u = 0, d1 = 0
-vd1p d1p_source 0 pwl(0 0 1101.9n 0 1102.1n {vdd} 1151.9n {vdd} 1152.1n 0)
-vd1n d1n_source 0 pwl(0 0 1051.9n 0 1052.1n {vdd} 1101.9n {vdd} 1102.1n 0)
-vinp inp_source 0 pwl(0 0.8 1126n 0.8 1127n 1.16 1176n 1.16 1177n 0.44 1226n 0.44 1227n 0.8)
-vinn inn_source 0 pwl(0 0.8 1126n 0.8 1127n 0.44 1176n 0.44 1177n 1.16 1226n 1.16 1227n 0.8)
+*   cycle 20: u = 0, d1 = 0          cycle 21: u = 0, d1 = +1         cycle 22: u = 0, d1 = 0
+*   cycle 23: u = 0, d1 = -1         cycle 24: u = 0, d1 = 0
+*   cycle 25: u = +0.72 V, d1 = 0    cycle 26: u = 0, d1 = 0
+*   cycle 27: u = -0.72 V, d1 = 0    cycle 28: u = 0, d1 = 0
+vd1p d1p_source 0 pwl(0 0 1051.9n 0 1052.1n {vdd} 1101.9n {vdd} 1102.1n 0)
+vd1n d1n_source 0 pwl(0 0 1151.9n 0 1152.1n {vdd} 1201.9n {vdd} 1202.1n 0)
+vinp inp_source 0 pwl(0 0.8 1226n 0.8 1227n 1.16 1276n 1.16 1277n 0.8 1326n 0.8 1327n 0.44 1376n 0.44 1377n 0.8)
+vinn inn_source 0 pwl(0 0.8 1226n 0.8 1227n 0.44 1276n 0.44 1277n 0.8 1326n 0.8 1327n 1.16 1376n 1.16 1377n 0.8)
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
@@ -106,39 +109,37 @@ cqnb qnb 0 5f
 
 .control
 set num_threads=1
-tran 50p 1305n
+tran 50p 1455n
 
 * V1 just before the virtual-ground switch opens at the end of each phi2
 let vd = v(v1p) - v(v1n)
 meas tran v1_20 find vd at=1049.3n
-meas tran v1_21 find vd at=1099.3n
 meas tran v1_22 find vd at=1149.3n
-meas tran v1_23 find vd at=1199.3n
 meas tran v1_24 find vd at=1249.3n
-meas tran v1_25 find vd at=1299.3n
+meas tran v1_26 find vd at=1349.3n
+meas tran v1_28 find vd at=1449.3n
 
 * sampled input at the end of phi1 and reference at the end of phi2, at the pins
 let refd = v(refp) - v(refn)
 let ind = v(inp) - v(inn)
-meas tran in_23 find ind at=1175n
-meas tran in_24 find ind at=1225n
+meas tran in_25 find ind at=1275n
+meas tran in_27 find ind at=1375n
 meas tran ref_21 find refd at=1099n
-meas tran ref_22 find refd at=1149n
+meas tran ref_23 find refd at=1199n
 
-* The steps of each pair start and end on mirrored V1 levels, so offset, injection and the
-* finite-gain leak cancel in the differences. Both gains are in V1 per volt at the bench
+* The pairs of each path start and end on mirrored V1 levels, so offset, injection and the
+* finite-gain leak cancel in their difference. Both gains are in V1 per volt at the bench
 * sources (0.72 V of input, 0.8 V of reference), as the model takes them.
-let step_dac_up_mv = (v1_21 - v1_20) * 1000
-let step_dac_down_mv = (v1_22 - v1_21) * 1000
-let step_input_up_mv = (v1_23 - v1_22) * 1000
-let step_input_down_mv = (v1_24 - v1_23) * 1000
-let step_zero_mv = (v1_25 - v1_24) * 1000
-let dac_gain = (v1_21 - v1_20 - v1_22 + v1_21) / (2 * 0.8)
-let input_gain = (v1_23 - v1_22 - v1_24 + v1_23) / (2 * 0.72)
+let dac_up_mv = (v1_22 - v1_20) * 1000
+let dac_down_mv = (v1_24 - v1_22) * 1000
+let input_up_mv = (v1_26 - v1_24) * 1000
+let input_down_mv = (v1_28 - v1_26) * 1000
+let dac_gain = (v1_24 - v1_22 - v1_22 + v1_20) / (2 * 0.8)
+let input_gain = (v1_26 - v1_24 - v1_28 + v1_26) / (2 * 0.72)
 let input_ratio = input_gain / dac_gain
-let input_pin_gain = (v1_23 - v1_22 - v1_24 + v1_23) / (in_23 - in_24)
-let dac_pin_gain = (v1_21 - v1_20 - v1_22 + v1_21) / (ref_21 + ref_22)
-print step_dac_up_mv step_dac_down_mv step_input_up_mv step_input_down_mv step_zero_mv
+let input_pin_gain = (v1_26 - v1_24 - v1_28 + v1_26) / (in_25 - in_27)
+let dac_pin_gain = (v1_24 - v1_22 - v1_22 + v1_20) / (ref_21 + ref_23)
+print dac_up_mv dac_down_mv input_up_mv input_down_mv
 print dac_gain input_gain input_pin_gain dac_pin_gain
 print input_ratio
 .endc

@@ -330,3 +330,29 @@ too small at the branch of vpin_thl, the 0 V source that joins the THL line's fa
 figure at ss_cold in that run; the same bench gave 2.122 LSB there at 1209db5, before the Cd3 mask and
 the two pipelines. The cause has not been found yet: the run was not repeated in this session, and the
 row stays on signoff/pending with the failure named. The other three corners gave their figures.
+
+A model gain that two errors held in place
+------------------------------------------
+
+``make modes`` at 1b018bb missed fine_agreement at ss_hot and ff_hot (1.743 mV against 1.56), with the
+model's high-resolution words 14 to 16 levels of 3672 outside the transistors'. Two errors of the
+model's comparison, of opposite sign, caused it:
+
+* The model drew the reference charge of 64 columns from the bank, as the model bench's rows assume,
+  while convert puts one column on the bank. That raised the model's words by the bank's droop, about
+  0.3 % at tt and more at the hot corners, where the bank's error per picocoulomb is larger (0.70 mV/pC
+  at tt, 0.88 at ss_hot, 1.09 at ff_hot, from the model's bank_error deck).
+* int1_paths read the input path about 0.4 % weaker than the DAC path from single DAC steps. The
+  bottom-plate wiring's coupling to the Cf1 net returns the plate's move onto the input within each
+  cycle and keeps only the change of the DAC level from one φ2 to the next, which over a frame sums to
+  the difference of the last and first levels. A single step counts it as gain; the converter does not.
+
+At tt and ss_cold the two nearly cancelled. Rerunning the model on the run folders of ``make modes``
+with one column on the bank and no input-path loss put its words within 10 levels of the transistors'
+at all four corners (within 4 at tt), against 8 to 16 before.
+
+The model now takes the number of columns on the bank as a parameter, bank_columns: 64 in the model
+bench and 1 in convert. int1_paths measures each path over two cycles that end on the DAC level they
+start from (DAC +1 then 0 against -1 then 0, input +0.72 V then 0 against -0.72 V then 0), which gives
+input_ratio 1.0007 at tt and 0.9995 at ss_hot on the extracted core, against 0.9964 and 0.9961 from
+single steps (scratch runs of the new deck with the corner headers and cells of ``make modes``).

@@ -28,7 +28,7 @@ module antova_model (
     real cs1_cf1, cs2_cf2, cd2_cf2, cr2_cf2, cs3_cf3, cd3_cf3, cr3_cf3;
     real noise_uv;
     integer noise_seed;
-    real input_ratio, bank_error_mv_pc;
+    real input_ratio, bank_error_mv_pc, bank_columns;
 
     // derived coefficients
     real leak1, gain1, leak2, gain2, leak3, gain3, residue1;
@@ -53,7 +53,7 @@ module antova_model (
     endfunction
 
     // parameter file
-    localparam int parameter_count = 22;
+    localparam int parameter_count = 23;
     string names[parameter_count];
     real values[parameter_count];
     bit ideal[parameter_count], seen[parameter_count];
@@ -90,7 +90,7 @@ module antova_model (
                   "comp1_upper_mv", "comp1_lower_mv", "comp2_upper_mv", "comp2_lower_mv",
                   "comp3_upper_mv", "comp3_lower_mv",
                   "cs1_cf1", "cs2_cf2", "cd2_cf2", "cr2_cf2", "cs3_cf3", "cd3_cf3", "cr3_cf3",
-                  "noise_uv", "noise_seed", "input_ratio", "bank_error_mv_pc"};
+                  "noise_uv", "noise_seed", "input_ratio", "bank_error_mv_pc", "bank_columns"};
         for (int i = 0; i < parameter_count; i++) begin
             seen[i] = 0;
             ideal[i] = 0;
@@ -166,6 +166,9 @@ module antova_model (
         noise_seed     = $rtoi(value_of("noise_seed"));
         input_ratio    = value_of("input_ratio");
         bank_error_mv_pc = value_of("bank_error_mv_pc");
+        bank_columns   = value_of("bank_columns");
+        if (bank_columns < 1.0 || bank_columns != $floor(bank_columns))
+            $fatal(1, "antova_model: bank_columns must be a whole number of columns, not %g", bank_columns);
 
         leak1 = hold(0) / divider(0, cs1_cf1);
         gain1 = 1.0 / divider(0, cs1_cf1);
@@ -209,11 +212,11 @@ module antova_model (
         d3 = 0;
     end
 
-    // Bank reference error: every column of the bank draws its dac charge from REFP in the
-    // same phi2, and the others are taken to draw as much as this one. A plate that switches
-    // to REFP moves by 0.4 V from VCM, and Cs1's by 0.4 (1 - d1 u) from its input sample.
+    // Bank reference error: bank_columns columns draw their dac charge from REFP in the same
+    // phi2, and the others are taken to draw as much as this one: 64 for the planned bank, 1
+    // where a transistor bench puts one column on the bank. A plate that switches to REFP
+    // moves by 0.4 V from VCM, and Cs1's by 0.4 (1 - d1 u) from its input sample.
     localparam real cs1_pf = 0.2, cd2_pf = 0.075, cr2_pf = 0.05, cd3_pf = 0.075, cr3_pf = 0.05;
-    localparam int bank_columns = 64;
 
     function automatic real reference_scale(integer dac1, integer dac2, integer dac3, bit stage3, real sample);
         real charge_pc;

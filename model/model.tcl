@@ -6,7 +6,7 @@ namespace eval model {
         ota1_gain_db ota2_gain_db ota3_gain_db int1_settle_ns int1_window_ns
         comp1_upper_mv comp1_lower_mv comp2_upper_mv comp2_lower_mv comp3_upper_mv comp3_lower_mv
         cs1_cf1 cs2_cf2 cd2_cf2 cr2_cf2 cs3_cf3 cd3_cf3 cr3_cf3 noise_uv noise_seed
-        input_ratio bank_error_mv_pc
+        input_ratio bank_error_mv_pc bank_columns
     }
 }
 

@@ -394,6 +394,14 @@ check "bank reference error raises the code" {
     set low [model_words {bank_error_mv_pc 5} [list dc [dc_inputs 0.9]]]
     expr {$low > 368 ? "raised" : "not raised: $low"}
 } raised
+check "one column on the bank raises the code less than sixty-four" {
+    set one [model_words {bank_error_mv_pc 5 bank_columns 1} [list dc [dc_inputs 0.9]]]
+    set all [model_words {bank_error_mv_pc 5 bank_columns 64} [list dc [dc_inputs 0.9]]]
+    expr {$one < $all ? "less" : "not less: $one against $all"}
+} less
+check "a part of a column on the bank" {
+    model_words {bank_columns 1.5} [list dc [dc_inputs 0.9]]
+} "error: *whole number of columns*"
 check "parameter file without the input path" {
     set ideal [model::read_params [file join $root model ideal.params]]
     model::write_params [file join $model_dir short.params] [dict remove $ideal input_ratio]
@@ -409,6 +417,13 @@ check "mismatch sample header" {
     list [regexp -line {^\.param MC_MM_SWITCH=1$} $text] [regexp -line {^\.option seed=7$} $text] \
         [regexp -line {^\.param vdd=1\.8$} $text]
 } {1 1 1}
+check "mismatch sample header keeps the corner's solver option" {
+    set blocks::header $cases/corner_klu.header
+    set channel [open [blocks::sample_header 7]]
+    set text [read $channel]
+    close $channel
+    regexp -line {^\.option seed=7 klu$} $text
+} 1
 check "corner header without the mismatch switch" {
     set blocks::header $cases/no_switch.header
     blocks::sample_header 7
