@@ -167,17 +167,23 @@ proc replay {case} {
     return [list $sources [llength $kept] [llength $times] $charge_error]
 }
 
+# The last segment of each line ends on the victim's pin itself. A 0 V source there added a
+# branch current that the run had to resolve to RELTOL 1e-5 of the comparators' kick, and the
+# busy run at ss_cold stopped on it with a time step too small.
+proc node {line i} {
+    global columns
+    expr {$i == $columns ? $line : "${line}_$i"}
+}
 set network ""
 foreach line $lines {
     for {set i 1} {$i <= $columns} {incr i} {
-        append network [format "r%s_%d %s_%d %s_%d sky130_fd_pr__res_generic_m4 w=%g l=%g\n" \
-            $line $i $line [expr {$i - 1}] $line $i $width $pitch]
-        append network [format "c%s_%d %s_%d vss 2f\n" $line $i $line $i]
+        append network [format "r%s_%d %s %s sky130_fd_pr__res_generic_m4 w=%g l=%g\n" \
+            $line $i [node $line [expr {$i - 1}]] [node $line $i] $width $pitch]
+        append network [format "c%s_%d %s vss 2f\n" $line $i [node $line $i]]
     }
     for {set i 1} {$i < $columns} {incr i} {
-        append network [format "f%s_%d %s_%d vss vreplay_%s 1\n" $line $i $line $i $line]
+        append network [format "f%s_%d %s vss vreplay_%s 1\n" $line $i [node $line $i] $line]
     }
-    append network [format "vpin_%s %s_%d %s 0\n" $line $line $columns $line]
 }
 
 # frame 0's word, its final stage-2 state at the end of phi2 of cycle 0 of the next frame and
