@@ -326,10 +326,17 @@ The bank bench's busy victim run at ss_cold
 -------------------------------------------
 
 In the CI run of 1b018bb the bank bench's busy victim run at ss_cold stopped at 727 ns with a time step
-too small at the branch of vpin_thl, the 0 V source that joins the THL line's far end to the victim column's pin, so band_shift has no
-figure at ss_cold in that run; the same bench gave 2.122 LSB there at 1209db5, before the Cd3 mask and
-the two pipelines. The cause has not been found yet: the run was not repeated in this session, and the
-row stays on signoff/pending with the failure named. The other three corners gave their figures.
+too small at the branch of vpin_thl, the 0 V source that joined the THL line's far end to the victim
+column's pin, so band_shift had no figure at ss_cold in that run; the same bench gave 2.122 LSB there at
+1209db5. A rerun of the bench at ss_cold stopped at the same time, 727 ns, just before phi2 of cycle 10
+starts, where the comparators' kick and the DAC's charge meet on the lines. The likely cause: the
+source added a branch current as an unknown, and at the bench's RELTOL of 1e-5 the run had to resolve
+that current, a few microamperes that
+change within picoseconds, to a few tens of picoamperes. Each line's last segment now ends on the
+victim's pin itself, so the pin is a node whose voltage is resolved to the usual tolerance. With that
+change ``signoff sim`` of the bank bench at ss_cold at 3c99de3 runs to the end and gives band_shift
+1.747 LSB (366.98 levels quiet, 369.76 busy; far reference error -12.88 mV busy against +0.20 mV
+quiet).
 
 A model gain that two errors held in place
 ------------------------------------------

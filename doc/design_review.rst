@@ -246,7 +246,9 @@ Minor:
        at tt were 0.5 % low against the model with no mechanism in the model.
      - convert also counts the per-cycle decisions that differ between transistors and model, and a block
        deck measures the stage-1 charge of the input path against the DAC path on the extracted core for
-       the model.
+       the model, each over two cycles that end on the DAC level they start from, because a single step
+       counts the bottom-plate wiring's coupling as gain; convert's model draws the charge of as many
+       columns from the bank as its run puts on it (doc/design_failures.rst).
      - agreement at every corner, with decision_mismatches printed beside it.
    * - U8
      - The ideal bench printed equation_mismatches without a row, and the script's sine and the model's

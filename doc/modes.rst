@@ -150,6 +150,37 @@ cost about 0.3 dB, the stage-1 and stage-2 comparator offsets 0.2 to 0.26 dB eac
 estimate 0.17 dB, and every stage-3 term less than 0.1 dB. The row waits on the same bank as
 band_shift (doc/bank.rst).
 
+.. list-table:: Attempts on model_sndr_high_resolution (model bench, one bench at the corners named)
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - the first cut: the bank as built, every stage's DAC charge depending on its decision
+     - 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot) in the CI run of 1b018bb;
+       60.77 dB at tt with the model's comparison repaired at 3c99de3 (bank_columns, int1_paths)
+   * - 2
+     - twice the bank's decoupling between REFP and REFN (16 units, about 460 pF), so that the same
+       charge droops the reference less (scratch copy of 3c99de3)
+     - bank error 0.549 mV/pC at tt against 0.703; 62.81 (tt), 61.92 (ss_hot), 60.23 dB (ff_hot).
+       refbank_ac on that copy misses bank_startup at three corners (878.6 to 1221.8 ns against
+       1000 ns, ss_hot worst), because the tails slew the larger capacitance. Not kept.
+   * - 3
+     - stages 2 and 3 draw the same reference charge whatever their decisions, as a DAC with a
+       dummy load for d = 0 would; model only, the int2 cell not changed (scratch copy of 3c99de3)
+     - 63.11 (tt), 61.60 (ss_hot), 59.96 dB (ff_hot). Stage 1's charge Cs1 (0.4 - d x) a side,
+       which depends on both the decision and the input, still sets the error at the hot corners,
+       where the bank's error per picocoulomb is largest (0.88 and 1.09 mV/pC).
+
+With a constant reference charge in all three stages, stage 1 included, the same model gives 67.65 dB
+at tt and 66.21 dB at ff_hot (scratch copy of 3c99de3, model only; the extra kT/C noise and the
+lower feedback factor of a separate stage-1 DAC capacitor are not in that figure). The row therefore
+needs a stage-1 DAC capacitor of its own, whose charge does not depend on the input or the decision,
+in the drawn integrator-1 core, or bank loops near 30 MHz (doc/bank.rst). It stays on the pending list
+with its best figure, 60.23 dB at ff_hot from attempt 2, which was not kept.
+
 .. list-table:: convert_fast, extracted core, on the bank, at d9bce7f
    :header-rows: 1
 
@@ -185,10 +216,15 @@ band_shift (doc/bank.rst).
      - 0.892, 0.925
 
 The high-resolution converter at the corners that CI leaves out (``make modes`` at 1b018bb, extracted
-core, on the bank, the six runs side by side) holds fine_words at every corner and misses
-fine_agreement at ss_hot and ff_hot, where its words lie 14 to 16 levels of 3672 inside the model's at
-±0.514 V (4714 against 4728 at ss_hot, 4726 against 4742 at ff_hot), about 0.3 % of gain. The cause has
-not been analysed yet; the miss stands on signoff/pending.
+core, on the bank, the six runs side by side) holds fine_words at every corner and missed
+fine_agreement at ss_hot and ff_hot, where the model's words lay 14 to 16 levels of 3672 outside the
+transistors' at ±0.514 V (4728 against 4714 at ss_hot, 4742 against 4726 at ff_hot). The transistor
+words were right; the model's comparison had two errors of opposite sign: it drew the charge of 64
+columns from the bank while convert puts one column on it, and int1_paths counted the bottom-plate
+wiring's coupling as input-path gain (doc/design_failures.rst). With both repaired at 3c99de3,
+``signoff sim`` of convert_fine at ss_hot gives the same transistor words and 0.654 mV against the
+model (model words ±6605, ±4718, ±2830, ±942), and the repaired model on the ff_hot words of 1b018bb
+gives 0.654 mV; ff_hot itself has no transistor run since the repair and stays on signoff/pending.
 
 .. list-table:: convert_fine, extracted core, on the bank, make modes at 1b018bb
    :header-rows: 1
