@@ -151,7 +151,11 @@ few percent of that droop in the 19 ns before the columns' switches open. The ro
        pipelines, the bench gives 1.782 LSB at tt (367.03 and 369.87 levels, -12.70 mV against
        -0.29 mV). The fresh-clone CI run of 1b018bb gives the same at tt, 2.712 LSB at ss_hot (-17.30
        against +0.85 mV) and 2.128 LSB at ff_hot (-17.08 against -1.87 mV); its busy victim run at
-       ss_cold stopped with a time step too small at 727 ns (doc/design_failures.rst).
+       ss_cold stopped with a time step too small at 727 ns (doc/design_failures.rst). With each
+       line's last segment ending on the victim's pin, the fresh-clone CI run of 757ea3a gives 1.763
+       LSB at tt (367.06 and 369.87 levels, -12.70 mV against -0.29 mV), 1.747 at ss_cold (-12.88
+       against +0.20 mV), 2.743 at ss_hot (-17.30 against +0.79 mV) and 2.128 at ff_hot (-17.08
+       against -1.87 mV).
    * - 2
      - five sizings of the same topology: a 670 Ω ladder unit (1.2 mA through both pass devices),
        800 µA tails, larger pass devices, 36 units between the lines, and longer gate resistors

@@ -178,31 +178,31 @@ Conversion modes
      - 00
      - 17 cycles, 1.176 MS/s
      - 408
-     - 51.97 dB
+     - 51.78 dB
      - 0.862 mW
    * - high resolution
      - 01
      - 17 cycles, 1.176 MS/s
      - 3672
-     - 60.73 dB (row of 62 dB missed)
+     - 60.77 dB (row of 62 dB missed)
      - 1.047 mW
    * - high speed
      - 10
      - 9 cycles, 2.222 MS/s
      - 540
-     - 53.41 dB
+     - 53.55 dB
      - 1.047 mW
 
 Levels come from the ideal bench (model with ideal blocks). The model SNDR is for a -1 dBFS sine at
 bin 1021 of 4096 with tt's block parameters and three-sigma terms (model bench, tt). Power is the
-column plus its share of the bank, from convert and convert_fine at tt in the CI run of 1b018bb and
+column plus its share of the bank, from convert and convert_fine at tt in the CI run of 757ea3a and
 convert_fast at tt by hand at 008fa96, on the extracted core. doc/modes.rst holds the other corners and the change of mode.
 
 Results
 -------
 
-The figures below come from one ``bash .ci/run`` in a fresh clone of commit 1b018bb, which ended with
-exit status 0 after 92 minutes: SIGNOFF OPEN for signoff/antova.toml, with band_shift and
+The figures below come from one ``bash .ci/run`` in a fresh clone of commit 757ea3a, which ended with
+exit status 0 after 79 minutes: SIGNOFF OPEN for signoff/antova.toml, with band_shift and
 model_sndr_high_resolution open on signoff/pending, and SIGNOFF PASS for signoff/int1_core.toml. Rows
 with "every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
 ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated: the
@@ -236,11 +236,11 @@ its references and thresholds from the bank.
      - convert, tt, extracted core
    * - agreement
      - ≤ 2 LSB
-     - 0.627 (tt, ss_hot, ff_hot), 1.255 (ss_cold) LSB
-     - convert against the model with the same run's block parameters
+     - 1.255 (tt, ss_cold), 0.627 (ss_hot), 0 (ff_hot) LSB
+     - convert against the model with the same run's block parameters and one column on the bank
    * - v1_hold
      - ≤ 10 mV
-     - 1.096 (tt) to 1.460 mV (ss_cold)
+     - 1.098 (tt) to 1.460 mV (ss_cold)
      - convert, every corner, extracted core
    * - convert_words
      - 0
@@ -292,7 +292,7 @@ its references and thresholds from the bank.
      - clkgen_check, logic_cosim, every corner, schematic
    * - model_sndr
      - ≥ 48 dB
-     - 51.97 (tt), 51.97 (ss_cold), 51.74 (ss_hot), 51.74 (ff_hot) dB
+     - 51.78 (tt), 51.73 (ss_cold), 51.68 (ss_hot), 51.52 (ff_hot) dB
      - model, every corner, that corner's block parameters and three-sigma terms
    * - model_sndr_stretch
      - ≥ 51 dB (stretch)
@@ -300,11 +300,11 @@ its references and thresholds from the bank.
      - model
    * - model_sndr_high_resolution
      - ≥ 62 dB
-     - 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed
+     - 60.77 (tt), 61.40 (ss_cold), 59.08 (ss_hot), 57.40 dB (ff_hot), missed after three attempts (doc/modes.rst)
      - model, as above
    * - model_sndr_high_speed
      - ≥ 51 dB
-     - 53.41 (tt), 53.55 (ss_cold), 52.72 (ss_hot), 52.42 dB (ff_hot)
+     - 53.55 (tt), 53.76 (ss_cold), 53.06 (ss_hot), 52.45 dB (ff_hot)
      - model, as above
    * - ideal_levels
      - 408
@@ -332,7 +332,7 @@ its references and thresholds from the bank.
      - convert_fast, extracted core
    * - fine_agreement
      - ≤ 1.56 mV
-     - 0.871 mV at tt; 1.743 mV at ss_hot and ff_hot in make modes, missed (doc/modes.rst)
+     - 0.654 mV at tt; 0.654 mV at ss_hot and ff_hot in signoff sim at 3c99de3 (doc/modes.rst)
      - convert_fine against the model, tt
    * - fine_words
      - 0
@@ -368,7 +368,7 @@ its references and thresholds from the bank.
      - refbank_ac, every corner, schematic
    * - band_shift
      - ≤ 0.25 LSB
-     - 1.782 (tt), 2.712 (ss_hot), 2.128 LSB (ff_hot), missed; no figure at ss_cold, where the busy victim run stopped with a time step too small
+     - 1.763 (tt), 1.747 (ss_cold), 2.743 (ss_hot), 2.128 LSB (ff_hot), missed after three attempts
      - bank, schematic, extracted core in the victim (doc/bank.rst)
 
 The rows of the three-stage modes at the other corners are in doc/modes.rst.
@@ -403,7 +403,7 @@ Codes at typical
      - 52
      - -52
 
-The codes come from convert at tt on the extracted core, on the bank, in the CI run of 1b018bb. The first word after the supply ramp, for
+The codes come from convert at tt on the extracted core, on the bank, in the CI run of 757ea3a. The first word after the supply ramp, for
 0.41 V, is 210 (0.565 LSB from the ideal). A fixed-seed mismatch run of ten samples at tt stays within
 1.542 LSB (``make mismatch``), and every block's shortest bench holds its rows at four crossing
 corners of supply and temperature (``make crossings``).
@@ -445,7 +445,7 @@ sequencer and decimator run in d_cosim there and draw nothing.
      - 0.042
      - 1.010
 
-The table comes from convert in the CI run of 1b018bb, in the specification mode with stage 3 in
+The table comes from convert in the CI run of 757ea3a, in the specification mode with stage 3 in
 place and unbiased. Against the two-stage converter before it (0.805 mW in the column at tt, at
 5553925) the column draws 20 µW more, from stage 3's switch gates on the clock phases and from
 quantizer 3, whose comparators are still clocked; stage 3's OTA draws nothing. The high-resolution

@@ -94,7 +94,7 @@ Results
      - convert_fast
    * - fine_agreement
      - ≤ 1.56 mV
-     - 0.871 mV (tt)
+     - 0.654 mV (tt, CI run of 757ea3a); 0.654 mV at ss_hot and ff_hot (signoff sim at 3c99de3)
      - convert_fine against the model with the same run's blocks, extracted core, on the bank
    * - fine_words
      - 0
@@ -102,11 +102,11 @@ Results
      - convert_fine
    * - model_sndr_high_resolution
      - ≥ 62 dB
-     - 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed (pending)
+     - 60.77 (tt), 61.40 (ss_cold), 59.08 (ss_hot), 57.40 dB (ff_hot) in the CI run of 757ea3a, missed after three attempts (pending)
      - model, that corner's blocks with three-sigma terms
    * - model_sndr_high_speed
      - ≥ 51 dB
-     - 53.41 (tt), 53.55 (ss_cold), 52.72 (ss_hot), 52.42 dB (ff_hot)
+     - 53.55 (tt), 53.76 (ss_cold), 53.06 (ss_hot), 52.45 dB (ff_hot) in the CI run of 757ea3a
      - model, as above
    * - ideal_levels_high_resolution
      - 3672
@@ -121,7 +121,8 @@ In the high-resolution mode at tt the eight DC words are ±6609, ±4722, ±2832,
 the model's ±6607, ±4726, ±2840 and ±946, within 0.871 mV of input, and within 0.078 LSB of the
 inputs. 117 of 384 per-cycle decisions differ from the model's, V2 moves by at most 0.739 mV over a
 φ1, and the column draws 1.009 mW, 1.046 mW with its share of the bank (convert_fine, tt, extracted
-core, at d9bce7f).
+core, at d9bce7f). With the model's comparison repaired, the CI run of 757ea3a gives the same words
+against the model's ±6615, ±4724, ±2834 and ±946, within 0.654 mV, with 41 of 384 decisions apart.
 
 CI runs convert_fast at ss_cold and ff_hot and convert_fine at tt. The other corners are
 ``make modes``, which also runs the change of mode below. The tt run of convert_fast was made by hand
@@ -160,7 +161,8 @@ band_shift (doc/bank.rst).
    * - 1
      - the first cut: the bank as built, every stage's DAC charge depending on its decision
      - 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot) in the CI run of 1b018bb;
-       60.77 dB at tt with the model's comparison repaired at 3c99de3 (bank_columns, int1_paths)
+       60.77 (tt), 61.40 (ss_cold), 59.08 (ss_hot), 57.40 dB (ff_hot) in the CI run of 757ea3a, with
+       the model's comparison repaired (bank_columns, int1_paths)
    * - 2
      - twice the bank's decoupling between REFP and REFN (16 units, about 460 pF), so that the same
        charge droops the reference less (scratch copy of 3c99de3)
@@ -222,9 +224,10 @@ transistors' at ±0.514 V (4728 against 4714 at ss_hot, 4742 against 4726 at ff_
 words were right; the model's comparison had two errors of opposite sign: it drew the charge of 64
 columns from the bank while convert puts one column on it, and int1_paths counted the bottom-plate
 wiring's coupling as input-path gain (doc/design_failures.rst). With both repaired at 3c99de3,
-``signoff sim`` of convert_fine at ss_hot gives the same transistor words and 0.654 mV against the
-model (model words ±6605, ±4718, ±2830, ±942), and the repaired model on the ff_hot words of 1b018bb
-gives 0.654 mV; ff_hot itself has no transistor run since the repair and stays on signoff/pending.
+``signoff sim`` of convert_fine (one bench at one corner each, extracted core, on the bank, with the
+KLU solver) gives the same transistor words as before at ss_hot and the same but one, -2836 for -2834,
+at ff_hot, and 0.654 mV against the model at both (model words ±6605, ±4718, ±2830, ±942 at ss_hot and
+±6621, ±4728, ±2836, ±946 at ff_hot), with fine_words 0. At ss_cold the row held before the repair (1.089 mV) and the repaired model on the ss_cold words of 1b018bb gives 0.654 mV; ss_cold has no transistor run since the repair.
 
 .. list-table:: convert_fine, extracted core, on the bank, make modes at 1b018bb
    :header-rows: 1

@@ -21,9 +21,9 @@ A third stage, the stage-2 integrator again, integrates the stage-2 error throug
 
 ## Results
 
-Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss, fine_agreement at ss_hot and ff_hot (1.743 mV against 1.56 in `make modes`, corners outside CI), and a note on a locked row text.
+Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss, and a note on a locked row text.
 
-The figures below come from one fresh-clone `bash .ci/run` of commit 1b018bb (empty HOME, CI=true, nothing else on the 8-core machine), unless a row names another run. It gave "83 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows met in 5078 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 450 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 92 minutes, far past the 30-minute aim. In that run the bank bench's busy victim run at ss_cold stopped with a time step too small at 727 ns, so band_shift has no figure at ss_cold (on signoff/pending). The mode-change run and the modes at the other corners are in doc/modes.rst.
+The figures below come from one fresh-clone `bash .ci/run` of commit 757ea3a (empty HOME, CI=true), unless a row names another run. It gave "86 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows met in 4283 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 462 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 79 minutes, far past the 30-minute aim. For its first 60 minutes one `signoff sim` of convert_fine at ff_hot ran beside it on the same 8-core machine. The mode-change run and the modes at the other corners are in doc/modes.rst.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
@@ -31,8 +31,8 @@ The figures below come from one fresh-clone `bash .ci/run` of commit 1b018bb (em
 | dc_codes | ≤ 4 LSB | 0.753 (tt), 0.807 (ss_cold), 0.395 (ss_hot), 0.502 (ff_hot) LSB | convert, every corner, extracted core, on the bank |
 | startup | ≤ 4 LSB | 0.565 (tt, ff_hot), 0.690 (ss_cold, ss_hot) LSB | convert, every corner, extracted core |
 | power | ≤ 4.6 mW | 0.8615 mW (column 0.8246, bank share 0.0369), specification mode with stage 3 unbiased; 1.0467 mW in the high-resolution mode (convert_fine, tt); 1.047 mW in the high-speed mode (convert_fast, tt, run by hand at 008fa96) | convert, tt, extracted core |
-| agreement | ≤ 2 LSB | 0.627 (tt, ss_hot, ff_hot), 1.255 (ss_cold) LSB | convert against the model with the same run's block parameters |
-| v1_hold | ≤ 10 mV | 1.096 (tt), 1.460 (ss_cold), 1.401 (ss_hot), 1.299 (ff_hot) mV | convert, every corner, extracted core |
+| agreement | ≤ 2 LSB | 1.255 (tt, ss_cold), 0.627 (ss_hot), 0 (ff_hot) LSB | convert against the model with the same run's block parameters and one column on the bank, as in the run |
+| v1_hold | ≤ 10 mV | 1.098 (tt), 1.460 (ss_cold), 1.402 (ss_hot), 1.300 (ff_hot) mV | convert, every corner, extracted core |
 | convert_words | 0 | 0 at every corner | convert, every corner, extracted core |
 | ota1_gain | ≥ 60 dB | 63.86 (ff_hot) to 69.42 dB | ota1_ac, every corner, extracted core |
 | ota1_pm | ≥ 60° | 71.77° (ff_hot) to 72.21° | ota1_ac, every corner, extracted core |
@@ -46,29 +46,29 @@ The figures below come from one fresh-clone `bash .ci/run` of commit 1b018bb (em
 | ota2_offset | σ ≤ 2.4 mV | σ 2.186 mV | ota2_offset, tt, 30 fixed-seed samples, schematic |
 | clock_gap_12, clock_gap_21 | 1 to 3 ns | 1.154 to 2.358 ns, 1.176 to 2.388 ns (ff_hot lowest) | clkgen_check, every corner, schematic |
 | reset_outside_phi1, logic_words | 0 | 0 at every corner | clkgen_check, logic_cosim, schematic |
-| model_sndr | ≥ 48 dB | 51.97 (tt), 51.97 (ss_cold), 51.74 (ss_hot), 51.74 (ff_hot) dB | model, every corner, that corner's block parameters and three-sigma terms |
+| model_sndr | ≥ 48 dB | 51.78 (tt), 51.73 (ss_cold), 51.68 (ss_hot), 51.52 (ff_hot) dB | model, every corner, that corner's block parameters and three-sigma terms |
 | model_sndr_stretch | ≥ 51 dB (stretch) | met at every corner, as above | model |
 | ideal_levels | 408 | 408 | ideal, model with ideal blocks, 817-point DC sweep |
 | ideal_sqnr | ≤ 0.5 dB | 0.041 dB | ideal, -1 dBFS at bin 13 of 4096 |
 | ideal_equation | 0 | 0 in every mode, DC sweep and 4096 sine words | ideal |
 | ideal_levels_high_resolution, ideal_levels_high_speed | 3672, 540 | 3672, 540 | ideal, 14689- and 2161-point DC sweeps |
-| model_sndr_high_resolution | ≥ 62 dB | 60.73 (tt), 61.38 (ss_cold), 59.08 (ss_hot), 57.48 dB (ff_hot), missed (pending) | model, every corner, that corner's block parameters and three-sigma terms |
-| model_sndr_high_speed | ≥ 51 dB | 53.41 (tt), 53.55 (ss_cold), 52.72 (ss_hot), 52.42 dB (ff_hot) | model, as above |
+| model_sndr_high_resolution | ≥ 62 dB | 60.77 (tt), 61.40 (ss_cold), 59.08 (ss_hot), 57.40 dB (ff_hot), missed after three attempts (pending, doc/modes.rst) | model, every corner, that corner's block parameters and three-sigma terms |
+| model_sndr_high_speed | ≥ 51 dB | 53.55 (tt), 53.76 (ss_cold), 53.06 (ss_hot), 52.45 dB (ff_hot) | model, as above |
 | fast_dc_codes | ≤ 4 LSB | 0.305 (ss_cold), 0.474 LSB (ff_hot); 0.474 (tt), 0.948 LSB (ss_hot) in `make modes` at 1b018bb | convert_fast, ss_cold and ff_hot, extracted core, on the bank |
 | fast_words | 0 | 0 at ss_cold and ff_hot | convert_fast, as above |
-| fine_agreement | ≤ 1.56 mV | 0.871 mV (tt, CI); 1.089 (ss_cold), 1.743 (ss_hot, ff_hot, missed, pending) mV in `make modes` at 1b018bb | convert_fine against the model |
+| fine_agreement | ≤ 1.56 mV | 0.654 mV (tt, CI); 0.654 mV at ss_hot and ff_hot in `signoff sim` at 3c99de3; ss_cold not run since the model's repair | convert_fine against the model |
 | fine_words | 0 | 0 | convert_fine, tt |
 | decimator_bench, decimator_reset | 0 | 0 failures over 446 frames in every mode, mode changes, wakes and saturation; 0 unknown outputs over 387 edges | decimator, RTL in Icarus |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0; setup slack 0.956 ns (slow), 4.191 ns (fast); hold slack 0.871 ns (slow), 0.250 ns (fast) | flow, OpenROAD on sky130hd |
 | bank_pm | ≥ 60° | 66.38° (ff_hot) to 71.61° | refbank_ac, every corner, schematic |
 | bank_startup | ≤ 1000 ns | 557.8 (ss_cold) to 749.7 ns (ss_hot) | refbank_ac, every corner, schematic |
-| band_shift | ≤ 0.25 LSB | 1.782 (tt), 2.712 (ss_hot), 2.128 LSB (ff_hot), no figure at ss_cold (time step too small), missed (pending) | bank, every corner, schematic |
+| band_shift | ≤ 0.25 LSB | 1.763 (tt), 1.747 (ss_cold), 2.743 (ss_hot), 2.128 LSB (ff_hot), missed after three attempts (pending) | bank, every corner, schematic |
 
-The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.28 to 1.37 mA, 20 to 21 µA a column (bank bench, CI run). With the thresholds on a ladder across the buffered reference, the comparators' trip errors fall to 0.45 to 1.75 mV at every corner, and the stretch row is met everywhere. band_shift is missed: 63 busy columns move up to 8.6 pC early in phi2, and at tt the far column's reference is 12.70 mV low at the end of phi2 (0.29 mV with quiet columns), so a victim at +0.72 V reads 1.782 LSB high (17.30 and 17.08 mV, 2.712 and 2.128 LSB at ss_hot and ff_hot). Three attempts and the analysis are in doc/bank.rst.
+The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.28 to 1.37 mA, 20 to 21 µA a column (bank bench, CI run). With the thresholds on a ladder across the buffered reference, the comparators' trip errors fall to 0.45 to 1.75 mV at every corner, and the stretch row is met everywhere. band_shift is missed: 63 busy columns move up to 8.6 pC early in phi2, and at tt the far column's reference is 12.70 mV low at the end of phi2 (0.29 mV with quiet columns), so a victim at +0.72 V reads 1.763 LSB high (12.88, 17.30 and 17.08 mV, 1.747, 2.743 and 2.128 LSB at ss_cold, ss_hot and ff_hot). Three attempts and the analysis are in doc/bank.rst.
 
-The model takes three sigma of the comparator offset from 20 fixed-seed samples at its own corner (11.04 to 11.48 mV of sigma in the CI run), refers the thermal noise through the charge that Cf1 keeps (235 to 313 µV a sample, checked against a seeded transient noise run in doc/noise.rst, an estimate), the input path's 0.4 % lower gain against the DAC path (int1_paths, extracted core), and the bank's reference error per pC of bank charge. convert also counts the per-cycle decisions of the eight frames that differ between transistors and model: 42 to 54 of 256 in the CI run, mostly one decision moved by a cycle next to a threshold. comp_offset's 30 samples depend on the devices ahead of the comparator in the netlist (11.53 mV with one version of the bank, 8.41 mV with the committed one, 8.24 mV over 90 samples), so its margin is thin.
+The model takes three sigma of the comparator offset from 20 fixed-seed samples at its own corner (11.04 to 11.48 mV of sigma in the CI run), refers the thermal noise through the charge that Cf1 keeps (235 to 313 µV a sample, checked against a seeded transient noise run in doc/noise.rst, an estimate), the input path's gain against the DAC path, each over two cycles that end on the DAC level they start from (int1_paths, extracted core, 0.9995 to 1.0019), and the bank's reference error per pC of bank charge, with 64 columns on the bank in the model bench and the one column of the run in convert. convert also counts the per-cycle decisions of the eight frames that differ between transistors and model: 10 to 44 of 256 in the CI run (42 to 54 before the model's comparison was repaired, doc/design_failures.rst), mostly one decision moved by a cycle next to a threshold. comp_offset's 30 samples depend on the devices ahead of the comparator in the netlist (11.53 mV with one version of the bank, 8.41 mV with the committed one, 8.24 mV over 90 samples), so its margin is thin.
 
-Stage 3 is the integrator-2 cell on its own bias line. In the specification mode a switch in the bias cell cuts its mirror and a PMOS holds its OTA off, RST3 keeps it in reset, and its d2 DAC switches on a mask of its own, MD3, that the clock generator latches from MASK2 or RST3, so Cd3 draws no reference charge while stage 3 is off. The high-speed converter holds fast_dc_codes at ss_cold and ff_hot (0.305 and 0.474 LSB) and the high-resolution converter agrees with the model within 0.871 mV at tt. The model misses its high-resolution row (60.73 dB at tt against 62) because the bank's data-dependent reference error costs about 9 dB there; without that term the mode gives 69.67 dB. The specification mode draws about 20 µW more than before the third stage (0.8246 against 0.805 mW in the column at tt), from stage 3's switch gates and its still-clocked comparators.
+Stage 3 is the integrator-2 cell on its own bias line. In the specification mode a switch in the bias cell cuts its mirror and a PMOS holds its OTA off, RST3 keeps it in reset, and its d2 DAC switches on a mask of its own, MD3, that the clock generator latches from MASK2 or RST3, so Cd3 draws no reference charge while stage 3 is off. The high-speed converter holds fast_dc_codes at ss_cold and ff_hot (0.305 and 0.474 LSB) and the high-resolution converter agrees with the model within 0.654 mV at tt. The model misses its high-resolution row (60.77 dB at tt against 62) because the bank's data-dependent reference error costs about 9 dB there; without that term the mode gives 69.67 dB. The specification mode draws about 20 µW more than before the third stage (0.8246 against 0.805 mW in the column at tt), from stage 3's switch gates and its still-clocked comparators.
 
 The drawn core measures 23025 µm² (114.55 by 201 µm) and passes drc in both decks and lvs in its own configuration, signoff/int1_core.toml. The input pair's p+ ring and the bias resistors' guard rings are tied to VSS by metal, and the extracted netlist holds 1659 fF of wiring capacitance. Six planted faults are caught in the CI run: the clock generator's reset flip-flop with both latches on one phase fails reset_outside_phi1, Cr2 of three units fails model_sndr (46.25 dB at ss_hot), the core drawn without the via that lands CMGATE on the sink gates fails lvs, the decimator's stage-2 weight of 1 and its stage-3 weight of 3 fail decimator_bench (176 and 104 failures), and the bank's REFP buffer without its compensation fails bank_pm (13.49° at ff_hot).
 
@@ -85,7 +85,7 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 | run the converter at typical and print its codes and errors | `bash scripts/setup.sh && make convert` |
 | run the tests (Tcl and Icarus tests, then `signoff run` on each configuration, then the pending list) | `bash scripts/setup.sh && make test` |
 
-convert simulates the blocks that give the model its parameters while its converter deck runs, one thread each; convert took 41 minutes at tt beside five other runs. The bank bench runs its quiet and busy cases as two pipelines side by side, each one transistor column on the bank to record its charge and then the victim run at a RELTOL of 1e-5 (37 minutes at tt beside five other runs). `make test` runs both configurations side by side, each `signoff run` with twice as many workers as cores (`SIGNOFF_JOBS`), so that the long benches start at once; in the CI run of 1b018bb every run then had about half a core, and the converter, the high-resolution converter and the bank bench took about 75 to 80 minutes a corner, which sets the length of CI. Several targets are not part of CI:
+convert simulates the blocks that give the model its parameters while its converter deck runs, one thread each; convert took 41 minutes at tt beside five other runs. The bank bench runs its quiet and busy cases as two pipelines side by side, each one transistor column on the bank to record its charge and then the victim run at a RELTOL of 1e-5 (37 minutes at tt beside five other runs). `make test` runs both configurations side by side, each `signoff run` with twice as many workers as cores (`SIGNOFF_JOBS`), so that the long benches start at once; convert's deck uses the KLU solver, 29 % faster than Sparse 1.3 on a 1.6 µs run with V1 and V2 within 0.1 mV (the bank bench keeps Sparse 1.3, with which its victim run was faster). In the CI run of 757ea3a the converter took about 60 minutes a corner and the bank bench about 70, which sets the length of CI. Several targets are not part of CI:
 
 | Target | Does |
 |---|---|
