@@ -167,9 +167,9 @@ proc replay {case} {
     return [list $sources [llength $kept] [llength $times] $charge_error]
 }
 
-# The last segment of each line ends on the victim's pin itself. A 0 V source there added a
-# branch current that the run had to resolve to RELTOL 1e-5 of the comparators' kick, and the
-# busy run at ss_cold stopped on it with a time step too small.
+# The last segment of each line ends on the victim's pin itself. With a 0 V source there, whose
+# branch current the run had to resolve to RELTOL 1e-5 of the comparators' kick, the busy run at
+# ss_cold stopped with a time step too small at that branch (doc/design_failures.rst).
 proc node {line i} {
     global columns
     expr {$i == $columns ? $line : "${line}_$i"}
