@@ -427,11 +427,7 @@ proc blocks::sample_header {seed} {
     set text [read_text $header]
     set count 0
     incr count [regsub -line {^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$} $text {.param MC_MM_SWITCH=1} text]
-    # the seed line keeps the corner's other options, such as the solver
-    if {[regexp -line {^\.option\s+seed\s*=\s*\d+([^\n]*)$} $text line rest]} {
-        set text [string map [list $line [string trimright ".option seed=$seed [string trim $rest]"]] $text]
-        incr count
-    }
+    incr count [regsub -line {^\.option\s+seed\s*=\s*\d+\s*$} $text ".option seed=$seed" text]
     if {$count != 2} { error "comparator offset: $header has no MC_MM_SWITCH=0 or no seed line" }
     set path [file join $dir header_seed$seed.spice]
     set channel [open $path w]

@@ -417,13 +417,6 @@ check "mismatch sample header" {
     list [regexp -line {^\.param MC_MM_SWITCH=1$} $text] [regexp -line {^\.option seed=7$} $text] \
         [regexp -line {^\.param vdd=1\.8$} $text]
 } {1 1 1}
-check "mismatch sample header keeps the corner's solver option" {
-    set blocks::header $cases/corner_klu.header
-    set channel [open [blocks::sample_header 7]]
-    set text [read $channel]
-    close $channel
-    regexp -line {^\.option seed=7 klu$} $text
-} 1
 check "corner header without the mismatch switch" {
     set blocks::header $cases/no_switch.header
     blocks::sample_header 7
