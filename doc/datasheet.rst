@@ -202,7 +202,7 @@ Results
 -------
 
 The figures below come from one ``bash .ci/run`` in a fresh clone of commit 757ea3a, which ended with
-exit status 0 after 79 minutes: SIGNOFF OPEN for signoff/antova.toml, with band_shift and
+exit status 0 after 79 minutes (a second run at 1f1d32c gave the same figures after 94 minutes): SIGNOFF OPEN for signoff/antova.toml, with band_shift and
 model_sndr_high_resolution open on signoff/pending, and SIGNOFF PASS for signoff/int1_core.toml. Rows
 with "every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
 ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated: the

@@ -23,7 +23,7 @@ A third stage, the stage-2 integrator again, integrates the stage-2 error throug
 
 Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss, and a note on a locked row text.
 
-The figures below come from one fresh-clone `bash .ci/run` of commit 757ea3a (empty HOME, CI=true), unless a row names another run. It gave "86 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows met in 4283 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 462 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 79 minutes, far past the 30-minute aim. For its first 60 minutes one `signoff sim` of convert_fine at ff_hot ran beside it on the same 8-core machine. The mode-change run and the modes at the other corners are in doc/modes.rst.
+The figures below come from one fresh-clone `bash .ci/run` of commit 757ea3a (empty HOME, CI=true), unless a row names another run. It gave "86 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows met in 4283 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 462 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 79 minutes, far past the 30-minute aim. For its first 60 minutes one `signoff sim` of convert_fine at ff_hot ran beside it on the same 8-core machine. A second fresh-clone run at 1f1d32c, which drops an unused change to the mismatch sample headers and one test of it, gave "85 passed, 0 failed", the same verdicts and the same row figures (38 of 40 rows in 5093 s, faults in 564 s) and exit status 0 after 94 minutes on an otherwise idle machine. The mode-change run and the modes at the other corners are in doc/modes.rst.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
