@@ -42,11 +42,11 @@ tcltest:
 	$(TCLSH) tests/run.tcl
 
 # Every configuration in a signoff run of its own, side by side; the first prints as it goes and
-# the others' logs follow it. signoff starts one run a worker in the order of the rows, and most
-# benches are one ngspice thread, so it gets twice as many workers as the machine has cores: the
-# long converter and bank benches then start at once instead of after the short ones, and each
-# planted fault, which gets the workers divided by the number of faults, has more than one.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# the others' logs follow it. signoff starts one run a worker in the order of the rows, locked rows
+# first, so the locked comparator row's 120 short samples stand ahead of the bank and the
+# three-stage converters. Four workers a core start those 7.6 minutes in, against 17 to 21 with
+# two. Each planted fault, which gets the workers divided by the number of faults, has more than one.
+SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 signoff: netlists logic layout
 	@mkdir -p build; first=""; pids=(); \
 	for config in $(CONFIGS); do \

@@ -115,7 +115,7 @@ foreach case $cases {
     puts $channel $sense
     puts $channel [column [expr {0.8 + $input / 2}] [expr {0.8 - $input / 2}]]
     puts $channel [control 0.25 $stop "" "[join $currents { }] v(valid)"]
-    puts $channel ".control\nset num_threads=1\nrun\nwrdata [file join $dir aggressor_$case.txt] [join $currents { }]\nquit\n.endc\n.end"
+    puts $channel ".control\nset num_threads=1\nrun\nwrdata [file join $dir aggressor_$case.txt] [join $currents { }]\nrusage all\nquit\n.endc\n.end"
     close $channel
     dict set runs $case [deck::start $deck [file join $dir aggressor_$case.log]]
 }
@@ -235,7 +235,7 @@ if {[catch {
         puts $channel [column $vp $vn]
         puts $channel [control 0.25 $stop "reltol=1e-5" $saves]
         puts $channel $measures
-        puts $channel ".control\nset num_threads=1\nrun\nquit\n.endc\n.end"
+        puts $channel ".control\nset num_threads=1\nrun\nrusage all\nquit\n.endc\n.end"
         close $channel
         dict set runs $case [deck::start $deck [file join $dir bank_$case.log]]
     }

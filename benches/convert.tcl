@@ -220,6 +220,7 @@ $measures
 .control
 set num_threads=1
 run
+rusage all
 quit
 .endc
 .end"

@@ -43,10 +43,15 @@ proc deck::start {deck log {folder ""}} {
 }
 
 proc deck::finish {bench handle} {
-    variable reversals
     lassign $handle pipe log
     catch {read $pipe}
     catch {close $pipe}
+    return [check $bench $log]
+}
+
+# the text of a finished run's log, or the first line that fails it
+proc deck::check {bench log} {
+    variable reversals
     if {![file exists $log]} {
         error "$bench: ngspice wrote no log"
     }

@@ -93,7 +93,9 @@ Results
      - refbank_ac, every corner, schematic
    * - bank_startup
      - ≤ 1000 ns
-     - 643 (tt), 558 (ss_cold), 750 (ss_hot), 709 ns (ff_hot)
+     - 643 (tt), 558 (ss_cold), 750 (ss_hot), 709 ns (ff_hot), from an operating point in which the
+       10 µA bias source has already charged the bank's mirror; from zero charge on every node the row
+       fails, over 1000 ns at every corner
      - refbank_ac, every corner, schematic
    * - band_shift
      - ≤ 0.25 LSB

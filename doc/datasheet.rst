@@ -153,7 +153,9 @@ ends in the gap after φ1 falls.
 The last stage-2 decision d2[17] is taken after φ2 of cycle 0 and registered in cycle 1 of the next
 frame, so the word of a frame appears with VALID at the falling edge of CLK in cycle 1 of the next
 frame, 17 cycles (850 ns) after the falling edge at which stage 1 samples u[0]. After RSTN is released the first word
-follows the first complete frame.
+follows the first complete frame. After power-up RSTN must be held low until the reference bank has settled, which
+from zero charge takes longer than 1 µs, because a frame converted earlier is converted against an unsettled
+reference.
 
 In the three-stage modes stage 3 is reset in φ2 of cycle 2 and φ1 of cycle 3 and takes d3 forced
 to 0 in cycle 3. Its last decision d3[M+2] is registered in cycle 2 of the next frame, so the word
@@ -203,7 +205,11 @@ Results
 
 The figures below come from one ``bash .ci/run`` in a fresh clone of commit 757ea3a, which ended with
 exit status 0 after 79 minutes (a second run at 1f1d32c gave the same figures after 94 minutes): SIGNOFF OPEN for signoff/antova.toml, with band_shift and
-model_sndr_high_resolution open on signoff/pending, and SIGNOFF PASS for signoff/int1_core.toml. Rows
+model_sndr_high_resolution open on signoff/pending, and SIGNOFF PASS for signoff/int1_core.toml. The
+comparator's input devices have since changed from low vt to standard vt. Only the comp_offset rows
+below are from the present comparator. The README gives the rows remade with it since, most from the
+fresh-clone run of afbbe64, which took 122 minutes and gave every row but band_shift, whose bank
+bench ran past its time-out. Rows
 with "every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
 ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated: the
 extracted layout of the integrator-1 core with every other block from its schematic, the schematic
@@ -272,8 +278,13 @@ its references and thresholds from the bank.
      - ota2_ac, every corner, schematic
    * - comp_offset
      - σ ≤ 10 mV
-     - σ 8.41 mV
-     - comp_offset, tt, 30 fixed-seed samples, schematic
+     - σ 6.09 (tt), 6.24 (ss_cold), 6.79 (ss_hot), 6.00 mV (ff_hot)
+     - comp_offset, every corner, 30 fixed-seed samples of the upper comparator, schematic, ``signoff sim``
+       at dbdb4ef
+   * - comp_sigma_upper, comp_sigma_lower
+     - σ ≤ 10 mV
+     - σ 7.54 and 7.14 mV
+     - comp_offset, ss_hot, seeds 1 to 120, schematic, ``signoff sim`` at dbdb4ef
    * - ota1_offset
      - σ ≤ 1 mV
      - σ 0.905 mV
@@ -364,7 +375,9 @@ its references and thresholds from the bank.
      - refbank_ac, every corner, schematic
    * - bank_startup
      - ≤ 1000 ns
-     - 557.8 (ss_cold) to 749.7 ns (ss_hot)
+     - 557.8 (ss_cold) to 749.7 ns (ss_hot), from an operating point in which the 10 µA bias source has
+       already charged the bank's mirror; from zero charge on every node the row fails, over 1000 ns at
+       every corner
      - refbank_ac, every corner, schematic
    * - band_shift
      - ≤ 0.25 LSB

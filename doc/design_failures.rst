@@ -363,3 +363,121 @@ bench and 1 in convert. int1_paths measures each path over two cycles that end o
 start from (DAC +1 then 0 against -1 then 0, input +0.72 V then 0 against -0.72 V then 0), which gives
 input_ratio 1.0007 at tt and 0.9995 at ss_hot on the extracted core, against 0.9964 and 0.9961 from
 single steps (scratch runs of the new deck with the corner headers and cells of ``make modes``).
+
+Comparator offset at the limit
+------------------------------
+
+comp_offset gave σ 8.41 mV over 30 samples of the upper comparator at tt, read from one ramp
+direction on the bank's thresholds, and passed on that draw. The bench now reads both comparators of
+a quantizer, each offset the mean of the trips of a rising and a falling ramp, on threshold sources of
+its own so that no bank device sits ahead of the comparator in the netlist, and two rows judge 120
+seeds at ss_hot. On the low-vt comparator it gave 9.90 and 10.59 mV at ss_hot and 9.27 to 9.89 mV
+over 30 seeds at the other corners (``signoff sim signoff/antova.toml comp_offset --corner ss_hot
+--samples 120`` at f0b7928), so comp_sigma_lower missed.
+
+A 20 mV source in series with each gate in turn (nominal ss_hot) moved the trip by about 1.05 times its
+value for each of the four input devices, 0.4 for the degeneration devices and 0.5 for the latch nmos,
+and by less than 0.05 for every other device. With the kit's sigmas the input devices set about 60 %
+of the variance. The input devices are now standard-vt nfet_01v8 at the same 4/0.5, whose threshold
+mismatch is 3.356 against 5.456 mV µm. At their lower overdrive they also take a larger share of the
+branch gain, so the latch and degeneration devices carry 0.1 to 0.35 of their offset. The comparator
+gives 7.54 and 7.14 mV at ss_hot over 120 seeds and 6.00 to 7.48 mV over 30 at the other corners
+(dbdb4ef). The decision at 3 to 5 mV of overdrive takes 3.6 ns at ss_cold against 2.6 ns, and the trip
+moves 0.5 to 0.7 mV for each mV of common mode between V1 and the thresholds, against 0.22 to 0.28 mV
+(nominal scratch runs of the comp_offset deck).
+
+A reading at ff_hot had given rising and falling trips up to 33 mV apart for nominal devices. That
+difference comes from the transient's time step. With the default truncation tolerance they moved
+apart by up to 20 mV at 0.25 ns steps and up to 70 mV at 0.5 ns, and at 0.1 or 0.05 ns, or with
+trtol=1 at 1 ns, they agree within one 2 mV step (eight seeds at ff_hot and eight at ss_hot). comp_offset
+runs at trtol=1. ngspice itself reduces trtol to 1 in the converter and bank decks, because they hold
+XSPICE devices (their logs say so). The model's comparator decks ran at the default tolerance with
+0.2 ns steps, which put one mismatch sample's trips at 8.525 and 7.625 mV where 0.05 ns steps give
+-1.475 and 5.375 mV (seed 1 at tt). They now run at trtol=1 with 1 ns steps, which gives the 0.05 ns
+trips exactly on that seed and on the nominal deck in a fifth to a seventh of the CPU time. The model's
+comparator sigma at tt went from 4.794 to 4.663 mV and its SNDR figures moved by less than 0.01 dB
+(``signoff sim`` of the model at 359c94f).
+
+CI past its 120 minutes
+-----------------------
+
+The landing run of 780131f did not finish within CI's 120 minutes, and a fresh-clone run of 5f785e7
+on this 8-core machine had not finished its converter decks after 100. The run folders' times show
+why. signoff starts runs in the order of the rows, locked rows first, on twice as many workers as
+cores; once the locked comparator row read 30 samples at each of four corners, its 120 short runs
+came ahead of the project rows, and the bank, high-resolution and high-speed benches started 17 to
+21 minutes in. Each converter and model run also started up to eight block decks of its own, so the
+load rose to 20 to 48. The high-resolution converter ended at 110 minutes. The comparator change
+itself adds no converter time: the first 2 µs of the converter deck at tt took 477 s of CPU with the
+standard-vt comparator and 468 s with the low-vt one (scratch runs, one thread each), and the whole
+convert bench at tt, block decks included, took 47 CPU minutes alone (36 minutes of wall time,
+``signoff sim`` at 780131f).
+
+Three changes were tried, none of which drops a row, a corner or a sample: the planted Cr2 fault is caught by
+a test of the stage-2 capacitor ratios (the model bench, which the fault reran at four corners, took
+about 27 CPU minutes a corner), which stays; block decks two at a time in each bench run, not eight; and,
+for one run, signoff got four workers a core, so that the project rows' long benches start early.
+Twelve copies of a converter deck on 8 cores took 164 to 212 s of CPU each against 191 s alone, and
+28 copies of a shorter one 69 to 86 s against 66 s, so in that test the extra workers cost little
+CPU.
+
+The first fresh-clone run with these changes, of fe3af70, started the long benches 7.6 minutes in
+and its high-speed converter finished, but it did not pass either. Its model bench, with its block
+decks two at a time at a load of 30 to 55, ran past its 45-minute time-out at every corner, and its
+four converter decks ran past their 115-minute one after 2600 s of CPU each, against 47 CPU minutes
+for the whole convert bench at tt alone. Large decks side by side cost more CPU than alone in that
+run, while a scratch test of many copies of the converter deck's first 500 ns did not show it. The
+model's time-out was raised to 115 minutes for one commit; both that and the two block decks at a
+time are undone, because fewer decks at once only lengthened the model run and no run showed it
+saving CPU, and a longer time-out only let a slow run fail later. signoff is back to two workers a
+core, because at four the int1_step decks ran past their 30-minute time-out. int1_paths at a 0.2 ns TSTEP
+in place of 50 ps took 130 s of CPU where its runs in CI took 5 to 6 minutes, but it moved
+input_ratio at tt from 1.000718 to 1.000791 and model_sndr_high_resolution at tt from 61.294 to
+61.211 dB (``signoff sim`` of the model), a listed miss, so it stays at 50 ps. The sum of CPU is still far above what 120 minutes on 8 cores
+allow: the bank bench's eight victim runs at RELTOL 1e-5, the seven converter decks and the block
+decks that each converter and model run simulates again make up most of it.
+
+The block decks are now simulated once a corner. Each deck is keyed by its text and the project and
+run-folder files that it includes, comments left out, and its log is kept in build/blocks, so
+convert, convert_fine, convert_fast, the model and int1_step share one run of each block at a corner;
+the model bench lists the converter's cells so that the netlists, and so the keys, are equal. The
+run that owns a deck copies ngspice's closed log into the store itself, and a deck whose owner
+stopped first is run again by the bench that waits for it. int1_step is a command bench on the same
+deck, with the figures of the plain deck (13.436 ns at tt). With the comparator decks at trtol=1
+(above), ``signoff sim`` of the model at tt took 10 CPU minutes, against 21.6 with only int1_step
+read from the store. The model bench took 25 minutes a corner under CI's load in the run of afbbe64, within its
+45-minute time-out (raised to 90 for that run and put back), and signoff has four workers a core
+again, because the int1_step runs that ran past their time-out at four now read the store.
+
+The plan reads quiet and busy aggressors in one victim transient per corner. That bench was built
+and measured at tt: one aggressor run of two frames took 984 s of CPU and one victim run of
+2010 ns had used over 4500 s when it was stopped, against 387 s for one aggressor frame and 1749 s
+for one victim frame of the two-pipeline bench. It saves about a tenth of the CPU and puts both
+victim frames in one serial run, which doubles the bench's longest chain, so the two pipelines
+stay. On the first 300 ns the victim's cost comes from RELTOL 1e-5 (about 2.6 times the aggressor's
+CPU, through about 3.8 times the steps) and from the replay's corners, after each of which ngspice
+restarts at first order (about 1.4 times more); the line network costs nothing measurable.
+
+ngspice reduces trtol to 1 in every deck that holds XSPICE devices, which includes the converter
+and bank decks, and ``set xtrtol`` undoes that. On the converter deck's first 2.1 µs xtrtol=7
+saved 37 % at tt and 38 % at ss_cold with every quantizer decision unchanged, but moved V2 by up to
+2.6 mV within a frame, against about 1.5 mV of the deck's own step error (its change at a 0.1 ns
+TMAX). agreement sits at one code level (1.255 LSB) at tt against a limit of 2 LSB, so a single
+flipped decision would fail it, and the converter decks keep trtol=1. In the bank bench at tt
+xtrtol=7 cut the aggressor runs from about 12 to 7.5 CPU minutes and the victim runs from about 41
+to 26 (``signoff sim`` of the bank at tt, both on the same machine at a load of 4 to 8), and the
+quiet frame was the same (level 366.81 against 366.83), but the busy frame's word moved from 369
+to 367 and band_shift from 1.969 to 0.775 LSB. A setting that moves the figure by more than its
+distance to the limit cannot be taken on the strength of one corner, so the bank keeps trtol=1 as
+well. The run without it (1.969 LSB at tt, far reference error -19.06 mV busy against -0.33 mV
+quiet) is the first band_shift figure with the standard-vt comparator; 757ea3a gave 1.763 LSB at tt
+with the low-vt one.
+
+The fresh-clone run of afbbe64, with the store and four workers a core, ended with exit status 0
+after 122 minutes on 8 cores, still past CI's 120. Its long benches started 6.4 minutes in. It used
+968 CPU minutes: each converter deck 47 to 49 where one takes about 31 alone, and each bank victim
+run over 48 before the bank bench reached its 115-minute time-out at every corner, so band_shift
+had no value. Every other row gave its figure, the converter rows at every corner with the
+standard-vt comparator among them. The bank's eight victim runs and the seven converter decks
+hold about three quarters of the CPU, and neither can be cut by a solver setting without moving
+a figure (above).

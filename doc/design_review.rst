@@ -318,3 +318,15 @@ level counts, worst-sign budgets, overrange and line drop computed from the plan
        beyond ±512.
      - Integrator 2's hold and settling with that load, and wider words in the scripts.
      - convert_fast and convert_fine print v2_hold_mv; the script tests of the wider words.
+   * - W5
+     - comp_offset passed on one draw of the upper comparator at tt, read in one ramp direction. Both
+       comparators over 120 seeds at ss_hot reach 10.6 mV.
+     - Standard-vt input devices.
+     - comp_offset at every corner, comp_sigma_upper and comp_sigma_lower.
+   * - W6
+     - CI ran past its 120 minutes on 8 cores: the locked comparator row's 120 samples delayed the
+       long benches, and nested block decks raised the load.
+     - Cr2 fault caught by a test; block decks simulated once a corner through a shared store.
+       CI of afbbe64 took 122 minutes; the bank's victim runs and the converter decks hold
+       about three quarters of the CPU.
+     - The README's CPU table; CI time. Open.

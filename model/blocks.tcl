@@ -97,9 +97,84 @@ proc blocks::simulate {name title body {corner ""}} {
         lappend written $name
         return -code error -errorcode {BLOCKS WRITTEN} "$name written"
     }
-    # ngspice returns non-zero on some warnings, so the log decides. It runs in the run
-    # folder, where the kit's model checks leave their report files.
-    return [deck::finish $name [deck::start $deck [file join $dir $name.log] $dir]]
+    return [collect $name [launch $name]]
+}
+
+# A deck's key covers its text and every project or run-folder file that it includes, so a
+# deck that another bench at the same corner has run, or is running, is read from the shared
+# store in build/blocks rather than simulated again.
+proc blocks::expand {path} {
+    variable root
+    variable dir
+    set text ""
+    foreach line [split [read_text $path] \n] {
+        if {[string match {\**} $line]} continue
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> included]} {
+            set included [file normalize $included]
+            foreach folder [list $root $dir] {
+                if {[string first $folder/ $included] == 0} {
+                    set line [expand $included]
+                    break
+                }
+            }
+        }
+        append text $line\n
+    }
+    return $text
+}
+
+proc blocks::key {name} {
+    variable dir
+    return [lindex [exec sha1sum << [expand [file join $dir $name.sp]]] 0]
+}
+
+# Runs a written deck, takes its log from the store, or finds it running for another bench.
+# The run itself copies a log that ngspice closed into the store, so that no bench waits on
+# another bench's reading of it. ngspice returns non-zero on some warnings, so the log
+# decides. It runs in the run folder, where the kit's model checks leave their report files.
+proc blocks::launch {name} {
+    variable root
+    variable dir
+    set store [file join $root build blocks [key $name]]
+    file mkdir $store
+    set log [file join $dir $name.log]
+    if {[file exists $store/log]} {
+        file copy -force $store/log $log
+        return [list ready $log]
+    }
+    if {[catch {open $store/lock {WRONLY CREAT EXCL}} channel]} {
+        return [list waiting $log $store]
+    }
+    puts $channel [pid]
+    close $channel
+    file delete $log
+    set here [pwd]
+    cd $dir
+    set script {ngspice -b "$1" -o "$2" 2>&1; if tail -n 1 "$2" | grep -q '^ngspice.* done'; then cp "$2" "$3/log.$$" && mv "$3/log.$$" "$3/log"; fi}
+    set pipe [open |[list sh -c $script sh [file join $dir $name.sp] $log $store] r]
+    cd $here
+    return [list running $pipe $log]
+}
+
+# A deck whose owner stopped before its log reached the store is run again here.
+proc blocks::collect {name handle} {
+    set handle [lassign $handle state]
+    switch $state {
+        ready { return [deck::check $name [lindex $handle 0]] }
+        running { return [deck::finish $name $handle] }
+    }
+    lassign $handle log store
+    while {![file exists $store/log]} {
+        set owner ""
+        catch {set owner [string trim [read_text $store/lock]]}
+        if {$owner ne "" && ![file exists /proc/$owner]} {
+            file delete $store/lock
+            return [collect $name [launch $name]]
+        }
+        after 2000
+    }
+    file copy -force $store/log $log
+    return [deck::check $name $log]
 }
 
 # Calls each command twice. The first pass only writes the decks that it would simulate;
@@ -115,20 +190,34 @@ proc blocks::batch {args} {
     set collecting 1
     foreach command $args { catch {{*}$command} }
     set collecting 0
-    # running holds name and handle of each deck in flight
+    # running holds name and handle of each deck in flight; decks that other benches run are
+    # read last
     set running [list]
+    set elsewhere [list]
     set failure ""
     foreach name [concat $written [list ""]] {
         while {[llength $running] >= 2 * $width || ($name eq "" && [llength $running] > 0)} {
             set running [lassign $running oldest handle]
-            if {[catch {deck::finish $oldest $handle} text]} {
+            if {[catch {collect $oldest $handle} text]} {
                 if {$failure eq ""} { set failure $text }
             } else {
                 dict set logs $oldest $text
             }
         }
         if {$name ne ""} {
-            lappend running $name [deck::start [file join $dir $name.sp] [file join $dir $name.log] $dir]
+            set handle [launch $name]
+            if {[lindex $handle 0] eq "running"} {
+                lappend running $name $handle
+            } else {
+                lappend elsewhere $name $handle
+            }
+        }
+    }
+    foreach {name handle} $elsewhere {
+        if {[catch {collect $name $handle} text]} {
+            if {$failure eq ""} { set failure $text }
+        } else {
+            dict set logs $name $text
         }
     }
     if {$failure ne ""} { error $failure }
@@ -302,12 +391,15 @@ cd1n d1n 0 30f
 cd2p d2p 0 30f
 cd2n d2n 0 30f
 
+* a decision near the trip needs trtol=1, as in comp_offset
+.option trtol=1
+
 .control
 set num_threads=1
 save v(d1OUTPUT) v(d2OUTPUT) v(thh) v(thl) v(vdd)
 
 * coarse pass, 4 mV a cycle
-tran 0.2n COARSE_STOP
+tran 1n COARSE_STOP
 meas tran supply find v(vdd) at=1n
 let thnom = MEASURED
 let high1 = v(d1OUTPUT) / supply
@@ -337,7 +429,7 @@ alterparam xlo2 = $fine2
 alterparam xstep = RESOLUTION
 alterparam steps = FINE_STEPS
 reset
-tran 0.2n FINE_STOP
+tran 1n FINE_STOP
 let high1 = v(d1OUTPUT) / $supply
 let high2 = v(d2OUTPUT) / $supply
 meas tran fine_high1 integ high1 from=420n to=FINE_END

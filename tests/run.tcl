@@ -422,6 +422,65 @@ check "corner header without the mismatch switch" {
     blocks::sample_header 7
 } "error: *no MC_MM_SWITCH=0*"
 
+# The stage-2 capacitors of spice/int2.spice, read as the model bench reads them, against the
+# ratios of the design equation that the decimator's weights assume (model/ideal.params). The
+# typical corner's header is written here from PDK_ROOT, because the kit's path is the machine's.
+check "stage-2 capacitor ratios of the netlist equal the design's" {
+    set header [file join $model_dir typical.header]
+    set kit [file join $env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set channel [open $header w]
+    puts $channel ".include [file join $kit parameters_cap_nom.spice]\n.include [file join $kit models_global.spice]"
+    close $channel
+    set blocks::header $header
+    set ideal [model::read_params [file join $root model ideal.params]]
+    lmap ratio [blocks::int2_ratios] name {cs2_cf2 cd2_cf2 cr2_cf2} {
+        near $ratio [dict get $ideal $name] 1e-9
+    }
+} {ok ok ok}
+
+# shared store of block decks, on a divider that ngspice solves at once
+set store_root [file join $root build tests store]
+file delete -force $store_root
+file mkdir [file join $store_root run]
+proc store_deck {name comment divider} {
+    global store_root
+    set run [file join $store_root run]
+    set channel [open [file join $run $name.inc] w]
+    puts $channel "* included\nr2 mid 0 $divider"
+    close $channel
+    set channel [open [file join $run $name.sp] w]
+    puts $channel "* $comment\n.include [file join $run $name.inc]\nv1 top 0 1\nr1 top mid 1k"
+    puts $channel ".control\nop\nlet mid_v = v(mid)\nprint mid_v\nquit\n.endc\n.end"
+    close $channel
+}
+set blocks::root $store_root
+set blocks::dir [file join $store_root run]
+check "block deck key ignores comments and follows the files that it includes" {
+    store_deck first "one title" 1k
+    set key [blocks::key first]
+    store_deck first "another title" 1k
+    set same [expr {[blocks::key first] eq $key}]
+    store_deck first "another title" 3k
+    list $same [expr {[blocks::key first] eq $key}]
+} {1 0}
+check "block deck run once and read from the store by a second bench" {
+    store_deck divider "divider" 1k
+    set first [blocks::measure [blocks::collect divider [blocks::launch divider]] divider mid_v]
+    set handle [blocks::launch divider]
+    list [near $first 0.5 1e-6] [lindex $handle 0] [near [blocks::measure [blocks::collect divider $handle] divider mid_v] 0.5 1e-6]
+} {ok ready ok}
+check "block deck of an owner that stopped is run again" {
+    store_deck orphan "orphan" 3k
+    set store [file join $store_root build blocks [blocks::key orphan]]
+    file mkdir $store
+    set channel [open $store/lock w]
+    puts $channel 4194305
+    close $channel
+    set handle [blocks::launch orphan]
+    list [lindex $handle 0] [near [blocks::measure [blocks::collect orphan $handle] orphan mid_v] 0.75 1e-6] [file exists $store/log]
+} {waiting ok 1}
+set blocks::root $root
+
 # leaf schematics and integrator netlists equal what their device lists generate
 set draft [file join $root scripts draft]
 set scratch [file join $root build tests draft]

@@ -8,10 +8,10 @@ port Q out
 port QB out
 port VDD io
 port VSS io
-mos M1 nfet_01v8_lvt 4 0.5 1 DM INP S1 VSS {signal input, more area gave no less offset}
-mos M2 nfet_01v8_lvt 4 0.5 1 DP INN S2 VSS {signal input, more area gave no less offset}
-mos M3 nfet_01v8_lvt 4 0.5 1 DP THP S3 VSS {threshold input, matched to the signal inputs}
-mos M4 nfet_01v8_lvt 4 0.5 1 DM THN S4 VSS {threshold input, matched to the signal inputs}
+mos M1 nfet_01v8 4 0.5 1 DM INP S1 VSS {signal input, standard vt for 40 % less mismatch than low vt}
+mos M2 nfet_01v8 4 0.5 1 DP INN S2 VSS {signal input, standard vt for 40 % less mismatch than low vt}
+mos M3 nfet_01v8 4 0.5 1 DP THP S3 VSS {threshold input, matched to the signal inputs}
+mos M4 nfet_01v8 4 0.5 1 DM THN S4 VSS {threshold input, matched to the signal inputs}
 mos M26 nfet_01v8 0.5 1.6 1 S1 VDD TAIL VSS {always on, about 6 kohm, linearizes the branch}
 mos M27 nfet_01v8 0.5 1.6 1 S2 VDD TAIL VSS {always on, about 6 kohm, linearizes the branch}
 mos M28 nfet_01v8 0.5 1.6 1 S3 VDD TAIL VSS {always on, about 6 kohm, linearizes the branch}
