@@ -46,6 +46,8 @@ tcltest:
 # first, so the locked comparator row's 120 short samples stand ahead of the bank and the
 # three-stage converters. Four workers a core start those 7.6 minutes in, against 17 to 21 with
 # two. Each planted fault, which gets the workers divided by the number of faults, has more than one.
+# The benches' own ngspice decks wait for one of scripts/slot.sh's slots, one a core, so the
+# workers do not put more of those decks on the machine than it has cores.
 SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 signoff: netlists logic layout
 	@mkdir -p build; first=""; pids=(); \

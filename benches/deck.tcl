@@ -3,6 +3,7 @@
 namespace eval deck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable reversals 0
+    variable slot [file join $root scripts slot.sh]
 }
 
 proc deck::environment {} {
@@ -32,12 +33,15 @@ proc deck::run {bench deck log} {
 }
 
 # ngspice on a deck in the background, from the folder given (the caller's by default); finish
-# waits for it and reads its log, so that independent decks run side by side, one thread each
-proc deck::start {deck log {folder ""}} {
+# waits for it and reads its log, so that independent decks run side by side, one thread each.
+# The deck waits for a slot of scripts/slot.sh in its class: 1 for a run that others wait for,
+# 2 for a long one.
+proc deck::start {deck log {folder ""} {class 2}} {
+    variable slot
     file delete $log
     set here [pwd]
     if {$folder ne ""} { cd $folder }
-    set pipe [open |[list ngspice -b $deck -o $log 2>@1] r]
+    set pipe [open |[list sh $slot $class ngspice -b $deck -o $log 2>@1] r]
     cd $here
     return [list $pipe $log]
 }

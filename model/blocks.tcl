@@ -2,6 +2,7 @@
 
 namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable slot [file join $root scripts slot.sh]
     variable dir ""
     variable header ""
     variable netlist ""
@@ -131,9 +132,11 @@ proc blocks::key {name} {
 # Runs a written deck, takes its log from the store, or finds it running for another bench.
 # The run itself copies a log that ngspice closed into the store, so that no bench waits on
 # another bench's reading of it. ngspice returns non-zero on some warnings, so the log
-# decides. It runs in the run folder, where the kit's model checks leave their report files.
+# decides. It runs in the run folder, where the kit's model checks leave their report files,
+# in the first class of scripts/slot.sh, because benches wait for its log.
 proc blocks::launch {name} {
     variable root
+    variable slot
     variable dir
     set store [file join $root build blocks [key $name]]
     file mkdir $store
@@ -150,8 +153,8 @@ proc blocks::launch {name} {
     file delete $log
     set here [pwd]
     cd $dir
-    set script {ngspice -b "$1" -o "$2" 2>&1; if tail -n 1 "$2" | grep -q '^ngspice.* done'; then cp "$2" "$3/log.$$" && mv "$3/log.$$" "$3/log"; fi}
-    set pipe [open |[list sh -c $script sh [file join $dir $name.sp] $log $store] r]
+    set script {sh "$4" 0 ngspice -b "$1" -o "$2" 2>&1; if tail -n 1 "$2" | grep -q '^ngspice.* done'; then cp "$2" "$3/log.$$" && mv "$3/log.$$" "$3/log"; fi}
+    set pipe [open |[list sh -c $script sh [file join $dir $name.sp] $log $store $slot] r]
     cd $here
     return [list running $pipe $log]
 }

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing=()
-for tool in tclsh:tcl make:make rsync:rsync; do
+for tool in tclsh:tcl make:make rsync:rsync flock:util-linux nproc:coreutils; do
     command -v "${tool%%:*}" >/dev/null || missing+=("${tool#*:}")
 done
 [ -d /usr/share/tcltk/tcllib2.0 ] || [ -d /usr/share/tcltk/tcllib1.21 ] || missing+=(tcllib)

@@ -481,6 +481,34 @@ check "block deck of an owner that stopped is run again" {
 } {waiting ok 1}
 set blocks::root $root
 
+# simulation slots: one slot runs its commands one after the other, a lower class goes first,
+# and the command's exit status comes back
+set slot_dir [file join $root build tests slots]
+file delete -force $slot_dir
+set env(ANTOVA_SLOT_DIR) $slot_dir
+set env(ANTOVA_SLOTS) 1
+set slot_log [file join $root build tests slot.log]
+proc slot_command {class label seconds} {
+    global root slot_log
+    set text "echo $label-start >> $slot_log; sleep $seconds; echo $label-end >> $slot_log"
+    open |[list sh [file join $root scripts slot.sh] $class sh -c $text 2>@1] r
+}
+check "one slot runs a lower class first, each command to its end" {
+    file delete $slot_log
+    set pipes [list [slot_command 2 first 2]]
+    after 200
+    lappend pipes [slot_command 2 two 1.5]
+    after 200
+    lappend pipes [slot_command 0 zero 1.5]
+    foreach pipe $pipes { catch {read $pipe}; close $pipe }
+    string trim [exec cat $slot_log]
+} "first-start\nfirst-end\nzero-start\nzero-end\ntwo-start\ntwo-end"
+check "a slot returns its command's exit status" {
+    catch {exec sh [file join $root scripts slot.sh] 2 sh -c {exit 3}} message options
+    lindex [dict get $options -errorcode] end
+} 3
+unset env(ANTOVA_SLOT_DIR) env(ANTOVA_SLOTS)
+
 # leaf schematics and integrator netlists equal what their device lists generate
 set draft [file join $root scripts draft]
 set scratch [file join $root build tests draft]

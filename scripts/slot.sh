@@ -1,0 +1,54 @@
+#!/bin/sh
+# usage: scripts/slot.sh CLASS COMMAND [ARGUMENT ...]
+#
+# Runs COMMAND once one of the machine's simulation slots is free, one slot a core (ANTOVA_SLOTS
+# sets another count), and returns its exit status. The benches run every ngspice deck through
+# it, so that a signoff run with many workers does not put more decks on the machine than it has
+# cores (ANTOVA_SLOT_DIR holds them elsewhere, for the tests): each converter or bank deck holds about 0.7 to 0.9 GB, so 30 of them side by side filled
+# this machine's 24 GB and the kernel killed some, and 16 to 30 copies of a bank deck took 1.15
+# times the CPU of 8.
+#
+# CLASS orders the waiting decks: a deck waits while a live deck of a lower class waits. The
+# benches give 0 to block decks, which other benches wait for, 1 to the bank's aggressor runs,
+# which its victim runs wait for, and 2 to the long converter and victim runs.
+#
+# A slot is a lock file in build/slots held with flock for the life of the command, so that a
+# slot is free again the moment its holder ends, however it ends.
+
+set -u
+class=$1
+shift
+dir=${ANTOVA_SLOT_DIR:-$(cd "$(dirname "$0")/.." && pwd)/build/slots}
+mkdir -p "$dir"
+slots=${ANTOVA_SLOTS:-$(nproc)}
+waiting=$dir/wait.$class.$$
+: > "$waiting"
+trap 'rm -f "$waiting"' EXIT
+trap 'exit 143' TERM INT HUP
+
+while :; do
+    ahead=0
+    for other in "$dir"/wait.*; do
+        [ -e "$other" ] || continue
+        name=${other#"$dir"/wait.}
+        other_class=${name%%.*}
+        other_pid=${name#*.}
+        if [ "$other_class" -lt "$class" ] && [ -d "/proc/$other_pid" ]; then
+            ahead=1
+            break
+        fi
+    done
+    if [ $ahead -eq 0 ]; then
+        k=0
+        while [ $k -lt "$slots" ]; do
+            # exit status 75 only when the slot is held: then try the next one
+            flock -n -E 75 "$dir/slot.$k" sh -c 'rm -f "$0"; exec "$@"' "$waiting" "$@"
+            status=$?
+            if [ $status -ne 75 ]; then
+                exit $status
+            fi
+            k=$((k + 1))
+        done
+    fi
+    sleep 1
+done
