@@ -20,7 +20,8 @@ class=$1
 shift
 dir=${ANTOVA_SLOT_DIR:-$(cd "$(dirname "$0")/.." && pwd)/build/slots}
 mkdir -p "$dir"
-slots=${ANTOVA_SLOTS:-$(nproc)}
+# signoff sets OMP_NUM_THREADS=1 for its runs, which nproc would take for the number of cores
+slots=${ANTOVA_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 waiting=$dir/wait.$class.$$
 : > "$waiting"
 trap 'rm -f "$waiting"' EXIT

@@ -507,7 +507,16 @@ check "a slot returns its command's exit status" {
     catch {exec sh [file join $root scripts slot.sh] 2 sh -c {exit 3}} message options
     lindex [dict get $options -errorcode] end
 } 3
-unset env(ANTOVA_SLOT_DIR) env(ANTOVA_SLOTS)
+unset env(ANTOVA_SLOTS)
+check "slots follow the cores where OMP_NUM_THREADS is 1, as signoff sets it" {
+    file delete $slot_log
+    set env(OMP_NUM_THREADS) 1
+    set pipes [list [slot_command 2 one 1.5] [slot_command 2 other 1.5]]
+    foreach pipe $pipes { catch {read $pipe}; close $pipe }
+    unset env(OMP_NUM_THREADS)
+    lmap line [lrange [split [string trim [exec cat $slot_log]] \n] 0 1] { regsub {^[a-z]+-} $line "" }
+} {start start}
+unset env(ANTOVA_SLOT_DIR)
 
 # leaf schematics and integrator netlists equal what their device lists generate
 set draft [file join $root scripts draft]
