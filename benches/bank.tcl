@@ -117,7 +117,7 @@ foreach case $cases {
     puts $channel [control 0.25 $stop "" "[join $currents { }] v(valid)"]
     puts $channel ".control\nset num_threads=1\nrun\nwrdata [file join $dir aggressor_$case.txt] [join $currents { }]\nrusage all\nquit\n.endc\n.end"
     close $channel
-    dict set runs $case [deck::start $deck [file join $dir aggressor_$case.log] "" 1]
+    dict set runs $case [deck::start $deck [file join $dir aggressor_$case.log] "" 0]
 }
 set failure ""
 foreach case $cases {

@@ -34,7 +34,7 @@ proc deck::run {bench deck log} {
 
 # ngspice on a deck in the background, from the folder given (the caller's by default); finish
 # waits for it and reads its log, so that independent decks run side by side, one thread each.
-# The deck waits for a slot of scripts/slot.sh in its class: 1 for a run that others wait for,
+# The deck waits for a slot of scripts/slot.sh in its class: 0 for a run that others wait for,
 # 2 for a long one.
 proc deck::start {deck log {folder ""} {class 2}} {
     variable slot

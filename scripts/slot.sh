@@ -8,9 +8,10 @@
 # this machine's 24 GB and the kernel killed some, and 16 to 30 copies of a bank deck took 1.15
 # times the CPU of 8.
 #
-# CLASS orders the waiting decks: a deck waits while a live deck of a lower class waits. The
-# benches give 0 to block decks, which other benches wait for, 1 to the bank's aggressor runs,
-# which its victim runs wait for, and 2 to the long converter and victim runs.
+# CLASS orders the waiting decks: a deck waits while a live deck of a lower class waits, and a
+# deck of a class above 0 first waits 3 s, so that the decks of class 0 that start beside it at
+# the beginning of a signoff run have registered. The benches give 0 to the block decks and the
+# bank's aggressor runs, which other runs wait for, and 2 to the long converter and victim runs.
 #
 # A slot is a lock file in build/slots held with flock for the life of the command, so that a
 # slot is free again the moment its holder ends, however it ends.
@@ -26,6 +27,9 @@ waiting=$dir/wait.$class.$$
 : > "$waiting"
 trap 'rm -f "$waiting"' EXIT
 trap 'exit 143' TERM INT HUP
+if [ "$class" -gt 0 ]; then
+    sleep 3
+fi
 
 while :; do
     ahead=0

@@ -495,10 +495,11 @@ proc slot_command {class label seconds} {
 }
 check "one slot runs a lower class first, each command to its end" {
     file delete $slot_log
-    set pipes [list [slot_command 2 first 2]]
+    set pipes [list [slot_command 0 first 5]]
     after 200
+    # two has waited its 3 s and tried the held slot before zero arrives
     lappend pipes [slot_command 2 two 1.5]
-    after 200
+    after 3300
     lappend pipes [slot_command 0 zero 1.5]
     foreach pipe $pipes { catch {read $pipe}; close $pipe }
     string trim [exec cat $slot_log]
