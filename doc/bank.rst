@@ -157,7 +157,11 @@ few percent of that droop in the 19 ns before the columns' switches open. The ro
        line's last segment ending on the victim's pin, the fresh-clone CI run of 757ea3a gives 1.763
        LSB at tt (367.06 and 369.87 levels, -12.70 mV against -0.29 mV), 1.747 at ss_cold (-12.88
        against +0.20 mV), 2.743 at ss_hot (-17.30 against +0.79 mV) and 2.128 at ff_hot (-17.08
-       against -1.87 mV).
+       against -1.87 mV). With the standard-vt comparator inputs the fresh-clone CI run of 456e505
+       gives 1.969 LSB at tt (366.83 and 369.97 levels, -19.06 mV against -0.33 mV), 1.531 at ss_cold
+       (-11.58 against +0.26 mV), 2.627 at ss_hot (-17.28 against +0.88 mV) and 2.516 at ff_hot
+       (-23.53 against -1.16 mV); the same bench with the low-vt inputs gives 1.778 LSB at tt (367.03
+       and 369.86 levels, -12.66 mV against -0.28 mV).
    * - 2
      - five sizings of the same topology: a 670 Ω ladder unit (1.2 mA through both pass devices),
        800 µA tails, larger pass devices, 36 units between the lines, and longer gate resistors

@@ -180,36 +180,34 @@ Conversion modes
      - 00
      - 17 cycles, 1.176 MS/s
      - 408
-     - 51.78 dB
-     - 0.862 mW
+     - 52.03 dB
+     - 0.860 mW
    * - high resolution
      - 01
      - 17 cycles, 1.176 MS/s
      - 3672
-     - 60.77 dB (row of 62 dB missed)
-     - 1.047 mW
+     - 61.29 dB (row of 62 dB missed)
+     - 1.044 mW
    * - high speed
      - 10
      - 9 cycles, 2.222 MS/s
      - 540
-     - 53.55 dB
+     - 53.79 dB
      - 1.047 mW
 
 Levels come from the ideal bench (model with ideal blocks). The model SNDR is for a -1 dBFS sine at
 bin 1021 of 4096 with tt's block parameters and three-sigma terms (model bench, tt). Power is the
-column plus its share of the bank, from convert and convert_fine at tt in the CI run of 757ea3a and
-convert_fast at tt by hand at 008fa96, on the extracted core. doc/modes.rst holds the other corners and the change of mode.
+column plus its share of the bank, from convert and convert_fine at tt in the fresh-clone CI run of 456e505 and
+convert_fast at tt by hand at 008fa96, before the comparator change, on the extracted core. doc/modes.rst holds the other corners and the change of mode.
 
 Results
 -------
 
-The figures below come from one ``bash .ci/run`` in a fresh clone of commit 757ea3a, which ended with
-exit status 0 after 79 minutes (a second run at 1f1d32c gave the same figures after 94 minutes): SIGNOFF OPEN for signoff/antova.toml, with band_shift and
-model_sndr_high_resolution open on signoff/pending, and SIGNOFF PASS for signoff/int1_core.toml. The
-comparator's input devices have since changed from low vt to standard vt. Only the comp_offset rows
-below are from the present comparator. The README gives the rows remade with it since, most from the
-fresh-clone run of afbbe64, which took 122 minutes and gave every row but band_shift, whose bank
-bench ran past its time-out. Rows
+The figures below come from one ``bash .ci/run`` in a fresh clone of commit 456e505, which ended with
+exit status 0 after 98 minutes on an 8-core machine: SIGNOFF OPEN for signoff/antova.toml, with band_shift
+and model_sndr_high_resolution open on signoff/pending, and SIGNOFF PASS for signoff/int1_core.toml. The
+comparator has standard-vt input devices. Rows that name 757ea3a come from the CI run of that tree, with
+the low-vt comparator. Rows
 with "every corner" hold at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
 ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The source says what was simulated: the
 extracted layout of the integrator-1 core with every other block from its schematic, the schematic
@@ -226,27 +224,27 @@ its references and thresholds from the bank.
      - Bench, corners, source
    * - function_typical
      - ≤ 4 LSB
-     - 0.753 LSB
+     - 0.807 LSB
      - convert, tt, extracted core, on the bank
    * - dc_codes
      - ≤ 4 LSB
-     - 0.753 (tt), 0.807 (ss_cold), 0.395 (ss_hot), 0.502 (ff_hot)
+     - 0.807 (tt, ss_cold, ff_hot), 0.860 (ss_hot)
      - convert, every corner, extracted core
    * - startup
      - ≤ 4 LSB
-     - 0.565 (tt, ff_hot), 0.690 (ss_cold, ss_hot)
+     - 0.063 (tt, ss_cold, ff_hot), 0.690 (ss_hot)
      - convert, every corner, extracted core
    * - power
      - ≤ 4.6 mW
-     - 0.8615 mW (column 0.8246, bank share 0.0369)
+     - 0.8595 mW (column 0.8226, bank share 0.0369)
      - convert, tt, extracted core
    * - agreement
      - ≤ 2 LSB
-     - 1.255 (tt, ss_cold), 0.627 (ss_hot), 0 (ff_hot) LSB
+     - 1.255 (tt, ss_cold, ss_hot), 0.627 (ff_hot) LSB
      - convert against the model with the same run's block parameters and one column on the bank
    * - v1_hold
      - ≤ 10 mV
-     - 1.098 (tt) to 1.460 mV (ss_cold)
+     - 1.292 (ff_hot) to 1.675 mV (tt)
      - convert, every corner, extracted core
    * - convert_words
      - 0
@@ -266,7 +264,7 @@ its references and thresholds from the bank.
      - ota1_ac, every corner, extracted core
    * - int1_settling
      - ≤ 20 ns
-     - 13.34 (tt) to 15.95 ns (ss_cold)
+     - 13.44 (tt) to 16.05 ns (ss_cold)
      - int1_step, every corner, extracted core
    * - ota2_pm
      - ≥ 60°
@@ -280,11 +278,11 @@ its references and thresholds from the bank.
      - σ ≤ 10 mV
      - σ 6.09 (tt), 6.24 (ss_cold), 6.79 (ss_hot), 6.00 mV (ff_hot)
      - comp_offset, every corner, 30 fixed-seed samples of the upper comparator, schematic, ``signoff sim``
-       at dbdb4ef
+       at dbdb4ef and the same in the CI run
    * - comp_sigma_upper, comp_sigma_lower
      - σ ≤ 10 mV
      - σ 7.54 and 7.14 mV
-     - comp_offset, ss_hot, seeds 1 to 120, schematic, ``signoff sim`` at dbdb4ef
+     - comp_offset, ss_hot, seeds 1 to 120, schematic, ``signoff sim`` at dbdb4ef and the same in the CI run
    * - ota1_offset
      - σ ≤ 1 mV
      - σ 0.905 mV
@@ -303,7 +301,7 @@ its references and thresholds from the bank.
      - clkgen_check, logic_cosim, every corner, schematic
    * - model_sndr
      - ≥ 48 dB
-     - 51.78 (tt), 51.73 (ss_cold), 51.68 (ss_hot), 51.52 (ff_hot) dB
+     - 52.03 (tt), 52.04 (ss_cold), 51.94 (ss_hot), 51.68 (ff_hot) dB
      - model, every corner, that corner's block parameters and three-sigma terms
    * - model_sndr_stretch
      - ≥ 51 dB (stretch)
@@ -311,11 +309,11 @@ its references and thresholds from the bank.
      - model
    * - model_sndr_high_resolution
      - ≥ 62 dB
-     - 60.77 (tt), 61.40 (ss_cold), 59.08 (ss_hot), 57.40 dB (ff_hot), missed after three attempts (doc/modes.rst)
+     - 61.29 (tt), 61.88 (ss_cold), 59.54 (ss_hot), 57.98 dB (ff_hot), missed after three attempts (doc/modes.rst)
      - model, as above
    * - model_sndr_high_speed
      - ≥ 51 dB
-     - 53.55 (tt), 53.76 (ss_cold), 53.06 (ss_hot), 52.45 dB (ff_hot)
+     - 53.79 (tt), 53.86 (ss_cold), 53.31 (ss_hot), 52.88 dB (ff_hot)
      - model, as above
    * - ideal_levels
      - 408
@@ -335,7 +333,7 @@ its references and thresholds from the bank.
      - ideal
    * - fast_dc_codes
      - ≤ 4 LSB
-     - 0.305 (ss_cold), 0.474 LSB (ff_hot)
+     - 0.372 (ss_cold), 0.339 LSB (ff_hot)
      - convert_fast, extracted core
    * - fast_words
      - 0
@@ -343,7 +341,7 @@ its references and thresholds from the bank.
      - convert_fast, extracted core
    * - fine_agreement
      - ≤ 1.56 mV
-     - 0.654 mV at tt; 0.654 mV at ss_hot and ff_hot in signoff sim at 3c99de3 (doc/modes.rst)
+     - 0.871 mV at tt; 0.654 mV at ss_hot and ff_hot with the low-vt comparator in signoff sim at 3c99de3 (doc/modes.rst)
      - convert_fine against the model, tt
    * - fine_words
      - 0
@@ -381,7 +379,7 @@ its references and thresholds from the bank.
      - refbank_ac, every corner, schematic
    * - band_shift
      - ≤ 0.25 LSB
-     - 1.763 (tt), 1.747 (ss_cold), 2.743 (ss_hot), 2.128 LSB (ff_hot), missed after three attempts
+     - 1.969 (tt), 1.531 (ss_cold), 2.627 (ss_hot), 2.516 LSB (ff_hot), missed after three attempts
      - bank, schematic, extracted core in the victim (doc/bank.rst)
 
 The rows of the three-stage modes at the other corners are in doc/modes.rst.
@@ -409,15 +407,15 @@ Codes at typical
    * - Code
      - 366
      - -366
-     - 262
-     - -262
+     - 261
+     - -261
      - 158
      - -158
-     - 52
-     - -52
+     - 53
+     - -53
 
-The codes come from convert at tt on the extracted core, on the bank, in the CI run of 757ea3a. The first word after the supply ramp, for
-0.41 V, is 210 (0.565 LSB from the ideal). A fixed-seed mismatch run of ten samples at tt stays within
+The codes come from convert at tt on the extracted core, on the bank, in the CI run. The first word after the supply ramp, for
+0.41 V, is 209 (0.063 LSB from the ideal). A fixed-seed mismatch run of ten samples at tt stays within
 1.542 LSB (``make mismatch``), and every block's shortest bench holds its rows at four crossing
 corners of supply and temperature (``make crossings``).
 
@@ -439,30 +437,30 @@ sequencer and decimator run in d_cosim there and draw nothing.
      - Power (mW)
    * - tt
      - 1.80
-     - 0.825
+     - 0.823
      - 0.037
-     - 0.862
+     - 0.860
    * - ss_cold
      - 1.62
-     - 0.705
+     - 0.703
      - 0.032
-     - 0.737
+     - 0.735
    * - ss_hot
      - 1.62
-     - 0.727
+     - 0.726
      - 0.032
-     - 0.759
+     - 0.758
    * - ff_hot
      - 1.98
-     - 0.969
+     - 0.967
      - 0.042
-     - 1.010
+     - 1.009
 
-The table comes from convert in the CI run of 757ea3a, in the specification mode with stage 3 in
+The table comes from convert in the CI run, in the specification mode with stage 3 in
 place and unbiased. Against the two-stage converter before it (0.805 mW in the column at tt, at
-5553925) the column draws 20 µW more, from stage 3's switch gates on the clock phases and from
+5553925) the column draws 18 µW more, from stage 3's switch gates on the clock phases and from
 quantizer 3, whose comparators are still clocked; stage 3's OTA draws nothing. The high-resolution
-mode at tt draws 1.010 mW in the column and 1.047 mW with the bank's share (convert_fine, tt, same CI
+mode at tt draws 1.007 mW in the column and 1.044 mW with the bank's share (convert_fine, tt, same CI
 run), and the high-speed mode 1.010 and 1.047 mW (convert_fast, tt, run by hand at 008fa96).
 
 The logic adds 659 µW at the kit's typical Liberty corner (25 C, 1.8 V), 143 µW before the third stage. That figure is OpenSTA's

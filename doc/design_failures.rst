@@ -398,6 +398,17 @@ trips exactly on that seed and on the nominal deck in a fifth to a seventh of th
 comparator sigma at tt went from 4.794 to 4.663 mV and its SNDR figures moved by less than 0.01 dB
 (``signoff sim`` of the model at 359c94f).
 
+The listed misses against the comparator change: model_sndr_high_resolution went from 60.773,
+61.400, 59.080 and 57.398 dB (CI run of 757ea3a) to 61.288, 61.878, 59.541 and 57.979 dB (tt,
+ss_cold, ss_hot, ff_hot; fresh-clone run of 456e505). band_shift went from 1.763, 1.747, 2.743 and
+2.128 LSB to 1.969, 1.531, 2.627 and 2.516 LSB, so its figure, the largest over the corners, fell
+from 2.743 to 2.627 LSB, while tt rose by 11.7 % and ff_hot by 18.2 %. The same bank bench with the
+low-vt inputs gave 1.778 LSB at tt (victim decks of ``signoff sim`` at 456e505 with the low-vt
+schematic, run to their end by hand), so tt's rise, 10.7 % against that, is the comparator's, not
+the bench's: its busy word is 369 against 371 and its far reference error in the busy frame -19.06
+against -12.66 mV. Against 757ea3a that error moved by -6.5 to +1.3 mV over the corners. Neither
+listed figure is worse by a tenth; two of band_shift's four corners are.
+
 CI past its 120 minutes
 -----------------------
 
@@ -481,3 +492,32 @@ had no value. Every other row gave its figure, the converter rows at every corne
 standard-vt comparator among them. The bank's eight victim runs and the seven converter decks
 hold about three quarters of the CPU, and neither can be cut by a solver setting without moving
 a figure (above).
+
+That CPU was inflated by the number of decks on the machine. A converter or bank deck holds 0.7 to
+0.9 GB; the bank's aggressor deck spends 21 s and 0.9 GB expanding its subcircuits and parameters
+before its first step. 30 copies of that deck over 150 ns side by side filled this machine's 24 GB
+and the kernel killed five of them, and 16 or 30 copies took 1.15 times the CPU of 8 each (76.5 s
+against 67 s), where 8 took the same as one (scratch runs). The standard-vt comparator does not
+slow these decks: the aggressor deck's first 400 ns took 143 s with it and 145 s with the low-vt
+inputs at the default RELTOL, and 385 s against 394 s at 1e-5. Every ngspice deck of the command
+benches now waits for one of scripts/slot.sh's slots, one a core: the block decks and the bank's
+aggressor runs first, because other runs wait for them, then the converter and victim runs.
+signoff's own deck runs, such as the comparator and OTA samples, do not pass through the slots. The
+first try counted the cores with nproc, which gave one slot under signoff's OMP_NUM_THREADS=1; a
+test now covers that. In the next fresh-clone run, of 3dfe12c, the converter decks took four
+slots in the first minute, the aggressor runs waited behind the block decks until 18 and 30
+minutes in, and at 59 minutes three victim runs were still waiting for a slot, so the aggressors
+now share the first class with the block decks.
+
+Replaying the aggressors' currents through XSPICE's filesource, which sets no breakpoints, in place
+of the thinned PWL sources took 530 s against 586 s of CPU for the busy victim's first 500 ns at
+tt, with the far references within 40 µV (scratch runs); a tenth of the victim's CPU, so the PWL
+sources stay.
+
+The fresh-clone run of 456e505, with the slots, ended with exit status 0 after 98 minutes on this
+8-core machine (5870 s), with every row's figure and 688 CPU minutes in all, against 968 for the
+run of afbbe64 that ended at its time-outs. The aggressor runs took 8.2 to 9.6 CPU minutes, the
+victim runs 31.5 to 38.0, the spec-mode converter decks 32.8 to 35.8, the high-resolution one 36.1
+and the high-speed ones 22.8 and 23.6. Fifteen such runs on 8 slots set the length: the last four
+victim runs and one converter deck waited for a slot until 59 to 61 minutes in and ended 94 to 97
+minutes in. That leaves 22 minutes against CI's 120 on a machine like this one, and none on 2 cores.

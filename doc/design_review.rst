@@ -326,7 +326,6 @@ level counts, worst-sign budgets, overrange and line drop computed from the plan
    * - W6
      - CI ran past its 120 minutes on 8 cores: the locked comparator row's 120 samples delayed the
        long benches, and nested block decks raised the load.
-     - Cr2 fault caught by a test; block decks simulated once a corner through a shared store.
-       CI of afbbe64 took 122 minutes; the bank's victim runs and the converter decks hold
-       about three quarters of the CPU.
-     - The README's CPU table; CI time. Open.
+     - Cr2 fault caught by a test; block decks simulated once a corner through a shared store;
+       ngspice decks on one slot a core. CI of 456e505 took 98 minutes on 8 cores.
+     - The README's CPU table; CI time.

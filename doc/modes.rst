@@ -102,11 +102,11 @@ Results
      - convert_fine
    * - model_sndr_high_resolution
      - ≥ 62 dB
-     - 60.77 (tt), 61.40 (ss_cold), 59.08 (ss_hot), 57.40 dB (ff_hot) in the CI run of 757ea3a, missed after three attempts (pending)
+     - 61.29 (tt), 61.88 (ss_cold), 59.54 (ss_hot), 57.98 dB (ff_hot) in the fresh-clone CI run of 456e505, standard-vt comparator; 60.77, 61.40, 59.08 and 57.40 dB in the CI run of 757ea3a, low-vt comparator; missed after three attempts (pending)
      - model, that corner's blocks with three-sigma terms
    * - model_sndr_high_speed
      - ≥ 51 dB
-     - 53.55 (tt), 53.76 (ss_cold), 53.06 (ss_hot), 52.45 dB (ff_hot) in the CI run of 757ea3a
+     - 53.79 (tt), 53.86 (ss_cold), 53.31 (ss_hot), 52.88 dB (ff_hot) in the fresh-clone CI run of 456e505; 53.55, 53.76, 53.06 and 52.45 dB in the CI run of 757ea3a, low-vt comparator
      - model, as above
    * - ideal_levels_high_resolution
      - 3672

@@ -23,47 +23,47 @@ A third stage, the stage-2 integrator again, integrates the stage-2 error throug
 
 Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss.
 
-The figures below come from one fresh-clone `bash .ci/run` of commit 757ea3a (empty HOME, CI=true), unless a row names another run. It gave "86 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (38 of 40 rows met in 4283 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 462 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 79 minutes, far past the 30-minute aim. For its first 60 minutes one `signoff sim` of convert_fine at ff_hot ran beside it on the same 8-core machine. A second fresh-clone run at 1f1d32c, which drops an unused change to the mismatch sample headers and one test of it, gave "85 passed, 0 failed", the same verdicts and the same row figures (38 of 40 rows in 5093 s, faults in 564 s) and exit status 0 after 94 minutes on an otherwise idle machine. The mode-change run and the modes at the other corners are in doc/modes.rst. The comparator's input devices changed after those runs (standard vt in place of low vt, dbdb4ef), and no fresh-clone run has finished since. A fresh-clone `bash .ci/run` of 5f785e7 gave "85 passed, 0 failed" and SIGNOFF PASS for signoff/int1_core.toml, and its comp_offset, model, int1_step, convert_fast, OTA, clock and logic benches finished, and convert_fine at tt; its converter decks were stopped by their time-out. A fresh-clone run of fe3af70 gave "86 passed, 0 failed" and SIGNOFF PASS for signoff/int1_core.toml; its comp_offset, convert_fast, OTA, clock, logic, bank AC, ideal, decimator and flow benches finished with the figures below, but its int1_step decks ran past their 30-minute time-out, its model runs past their 45-minute one and its converter decks past their 115-minute one, and the bank's victim runs and convert_fine were stopped with the run at 120 minutes, so none of those benches' figures come from it. The converter rows at tt come from `signoff sim signoff/antova.toml convert --corner tt` at 780131f, alone on the machine. A fresh-clone `bash .ci/run` of afbbe64 on this 8-core machine, with the block store, ended with exit status 0 after 122 minutes, past CI's 120: "89 passed, 0 failed", SIGNOFF OPEN for signoff/antova.toml (40 of 42 rows met in 7273 s, 5 of 5 faults caught in 41 s) and SIGNOFF PASS for signoff/int1_core.toml. Its bank bench ran past its 115-minute time-out at every corner, so band_shift had no value there; band_shift and model_sndr_high_resolution are on signoff/pending. Rows marked "run of afbbe64" come from it, with the standard-vt comparator. Rows marked "unfinished run of 5f785e7" come from that run.
+The figures below come from one fresh-clone `bash .ci/run` of commit 456e505 on this 8-core machine (empty HOME, CI=true), unless a row names another run. It gave "92 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (40 of 42 rows met in 5801 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 41 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 98 minutes (5870 s). Two low-priority ngspice runs of the bank's victim decks with the low-vt comparator ran beside it; they took almost no CPU until its last ten minutes. Rows marked "run of 456e505" come from it; its figures equal those of the earlier fresh-clone run of 456e505 in every row that both gave. The last run that landed, of 1f1d32c, had the low-vt comparator; rows that name 757ea3a come from the CI run of that tree. The mode-change run and the modes at the other corners are in doc/modes.rst.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
-| function_typical | ≤ 4 LSB | 0.807 LSB (run of afbbe64; 0.753 in the CI run of 757ea3a, low-vt comparator) | convert, tt, extracted core, on the bank |
-| dc_codes | ≤ 4 LSB | 0.807 (tt, ss_cold, ff_hot), 0.86 LSB (ss_hot), run of afbbe64 | convert, every corner, extracted core, on the bank |
-| startup | ≤ 4 LSB | 0.063 (tt, ss_cold, ff_hot), 0.69 LSB (ss_hot), run of afbbe64 | convert, every corner, extracted core |
-| power | ≤ 4.6 mW | 0.8595 mW (column 0.8226, bank share 0.0369, run of afbbe64), specification mode with stage 3 unbiased; 1.0467 mW in the high-resolution mode (convert_fine, tt); 1.047 mW in the high-speed mode (convert_fast, tt, run by hand at 008fa96) | convert, tt, extracted core |
-| agreement | ≤ 2 LSB | 1.255 (tt, ss_cold, ss_hot), 0.627 LSB (ff_hot), run of afbbe64 | convert against the model with the same run's block parameters and one column on the bank, as in the run |
-| v1_hold | ≤ 10 mV | 1.675 (tt), 1.459 (ss_cold), 1.404 (ss_hot), 1.292 mV (ff_hot), run of afbbe64 | convert, every corner, extracted core |
-| convert_words | 0 | 0 at every corner, run of afbbe64 | convert, every corner, extracted core |
+| function_typical | ≤ 4 LSB | 0.807 LSB (run of 456e505; 0.753 in the CI run of 757ea3a, low-vt comparator) | convert, tt, extracted core, on the bank |
+| dc_codes | ≤ 4 LSB | 0.807 (tt, ss_cold, ff_hot), 0.86 LSB (ss_hot), run of 456e505 | convert, every corner, extracted core, on the bank |
+| startup | ≤ 4 LSB | 0.063 (tt, ss_cold, ff_hot), 0.69 LSB (ss_hot), run of 456e505 | convert, every corner, extracted core |
+| power | ≤ 4.6 mW | 0.8595 mW (column 0.8226, bank share 0.0369, run of 456e505), specification mode with stage 3 unbiased; 1.0467 mW in the high-resolution mode (convert_fine, tt); 1.047 mW in the high-speed mode (convert_fast, tt, run by hand at 008fa96) | convert, tt, extracted core |
+| agreement | ≤ 2 LSB | 1.255 (tt, ss_cold, ss_hot), 0.627 LSB (ff_hot), run of 456e505 | convert against the model with the same run's block parameters and one column on the bank, as in the run |
+| v1_hold | ≤ 10 mV | 1.675 (tt), 1.459 (ss_cold), 1.404 (ss_hot), 1.292 mV (ff_hot), run of 456e505 | convert, every corner, extracted core |
+| convert_words | 0 | 0 at every corner, run of 456e505 | convert, every corner, extracted core |
 | ota1_gain | ≥ 60 dB | 63.86 (ff_hot) to 69.42 dB | ota1_ac, every corner, extracted core |
 | ota1_pm | ≥ 60° | 71.77° (ff_hot) to 72.21° | ota1_ac, every corner, extracted core |
 | ota1_cm_pm | ≥ 45° | 90.95° (ff_hot) to 93.86° | ota1_ac, every corner, extracted core |
-| int1_settling | ≤ 20 ns | 13.44 (tt), 16.05 (ss_cold), 15.20 (ss_hot), 15.59 ns (ff_hot), run of afbbe64 | int1_step, every corner, extracted core |
+| int1_settling | ≤ 20 ns | 13.44 (tt), 16.05 (ss_cold), 15.20 (ss_hot), 15.59 ns (ff_hot), run of 456e505 | int1_step, every corner, extracted core |
 | ota1_pm (int1_core) | ≥ 60° | 71.51° (ff_hot) to 72.14° | int1_core_ac, tt, ss_cold, ff_hot, extracted core alone with bench bias |
 | ota2_pm | ≥ 60° | 74.93° (ff_hot) to 77.36° | ota2_ac, every corner, schematic |
 | ota2_cm_pm | ≥ 45° | 78.99° (ff_hot) to 81.15° | ota2_ac, every corner, schematic |
-| comp_offset | σ ≤ 10 mV | σ 6.09 (tt), 6.24 (ss_cold), 6.79 (ss_hot), 6.00 mV (ff_hot) | comp_offset, every corner, 30 fixed-seed samples of the upper comparator, schematic, `signoff sim` at dbdb4ef and the same in the fresh-clone run of fe3af70 |
-| comp_sigma_upper, comp_sigma_lower | σ ≤ 10 mV | σ 7.54 and 7.14 mV | comp_offset, ss_hot, seeds 1 to 120, schematic, `signoff sim` at dbdb4ef and the same in the fresh-clone run of fe3af70 |
+| comp_offset | σ ≤ 10 mV | σ 6.09 (tt), 6.24 (ss_cold), 6.79 (ss_hot), 6.00 mV (ff_hot) | comp_offset, every corner, 30 fixed-seed samples of the upper comparator, schematic, `signoff sim` at dbdb4ef and the same in the fresh-clone runs of fe3af70 and 456e505 |
+| comp_sigma_upper, comp_sigma_lower | σ ≤ 10 mV | σ 7.54 and 7.14 mV | comp_offset, ss_hot, seeds 1 to 120, schematic, `signoff sim` at dbdb4ef and the same in the fresh-clone runs of fe3af70 and 456e505 |
 | ota1_offset | σ ≤ 1 mV | σ 0.905 mV | ota1_offset, tt, 30 fixed-seed samples, extracted core |
 | ota2_offset | σ ≤ 2.4 mV | σ 2.186 mV | ota2_offset, tt, 30 fixed-seed samples, schematic |
 | clock_gap_12, clock_gap_21 | 1 to 3 ns | 1.154 to 2.358 ns, 1.176 to 2.388 ns (ff_hot lowest) | clkgen_check, every corner, schematic |
 | reset_outside_phi1, logic_words | 0 | 0 at every corner | clkgen_check, logic_cosim, schematic |
-| model_sndr | ≥ 48 dB | 52.03 (tt), 52.04 (ss_cold), 51.94 (ss_hot), 51.68 (ff_hot) dB, run of afbbe64 | model, every corner, that corner's block parameters and three-sigma terms |
+| model_sndr | ≥ 48 dB | 52.03 (tt), 52.04 (ss_cold), 51.94 (ss_hot), 51.68 (ff_hot) dB, run of 456e505 | model, every corner, that corner's block parameters and three-sigma terms |
 | model_sndr_stretch | ≥ 51 dB (stretch) | met at every corner, as above | model |
 | ideal_levels | 408 | 408 | ideal, model with ideal blocks, 817-point DC sweep |
 | ideal_sqnr | ≤ 0.5 dB | 0.041 dB | ideal, -1 dBFS at bin 13 of 4096 |
 | ideal_equation | 0 | 0 in every mode, DC sweep and 4096 sine words | ideal |
 | ideal_levels_high_resolution, ideal_levels_high_speed | 3672, 540 | 3672, 540 | ideal, 14689- and 2161-point DC sweeps |
-| model_sndr_high_resolution | ≥ 62 dB | 61.29 (tt), 61.88 (ss_cold), 59.54 (ss_hot), 57.98 dB (ff_hot), run of afbbe64, missed after three attempts (pending, doc/modes.rst) | model, every corner, that corner's block parameters and three-sigma terms |
-| model_sndr_high_speed | ≥ 51 dB | 53.79 (tt), 53.86 (ss_cold), 53.31 (ss_hot), 52.88 dB (ff_hot), run of afbbe64 | model, as above |
-| fast_dc_codes | ≤ 4 LSB | 0.372 (ss_cold), 0.339 LSB (ff_hot) in the run of afbbe64; 0.474 (tt), 0.948 LSB (ss_hot) in `make modes` at 1b018bb, before the comparator change | convert_fast, ss_cold and ff_hot, extracted core, on the bank |
-| fast_words | 0 | 0 at ss_cold and ff_hot (unfinished runs of 5f785e7 and fe3af70) | convert_fast, as above |
-| fine_agreement | ≤ 1.56 mV | 0.871 mV (tt, run of afbbe64, standard-vt comparator); 0.654 mV at tt in the CI run of 757ea3a and at ss_hot and ff_hot in `signoff sim` at 3c99de3, low-vt comparator | convert_fine against the model |
-| fine_words | 0 | 0 (tt, unfinished run of 5f785e7) | convert_fine, tt |
+| model_sndr_high_resolution | ≥ 62 dB | 61.29 (tt), 61.88 (ss_cold), 59.54 (ss_hot), 57.98 dB (ff_hot), run of 456e505, missed after three attempts (pending, doc/modes.rst) | model, every corner, that corner's block parameters and three-sigma terms |
+| model_sndr_high_speed | ≥ 51 dB | 53.79 (tt), 53.86 (ss_cold), 53.31 (ss_hot), 52.88 dB (ff_hot), run of 456e505 | model, as above |
+| fast_dc_codes | ≤ 4 LSB | 0.372 (ss_cold), 0.339 LSB (ff_hot) in the run of 456e505; 0.474 (tt), 0.948 LSB (ss_hot) in `make modes` at 1b018bb, before the comparator change | convert_fast, ss_cold and ff_hot, extracted core, on the bank |
+| fast_words | 0 | 0 at ss_cold and ff_hot, run of 456e505 | convert_fast, as above |
+| fine_agreement | ≤ 1.56 mV | 0.871 mV (tt, run of 456e505, standard-vt comparator); 0.654 mV at tt in the CI run of 757ea3a and at ss_hot and ff_hot in `signoff sim` at 3c99de3, low-vt comparator | convert_fine against the model |
+| fine_words | 0 | 0 (tt, run of 456e505) | convert_fine, tt |
 | decimator_bench, decimator_reset | 0 | 0 failures over 446 frames in every mode, mode changes, wakes and saturation; 0 unknown outputs over 387 edges | decimator, RTL in Icarus |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0; setup slack 0.956 ns (slow), 4.191 ns (fast); hold slack 0.871 ns (slow), 0.250 ns (fast) | flow, OpenROAD on sky130hd |
 | bank_pm | ≥ 60° | 66.38° (ff_hot) to 71.61° | refbank_ac, every corner, schematic |
 | bank_startup | ≤ 1000 ns | 557.8 (ss_cold) to 749.7 ns (ss_hot), from an operating point in which the 10 µA bias source has already charged the bank's mirror; from zero charge on every node the row fails, over 1000 ns at every corner | refbank_ac, every corner, schematic |
-| band_shift | ≤ 0.25 LSB | 1.969 LSB at tt with the standard-vt comparator (`signoff sim` at 359c94f); no value in the run of afbbe64 (bank bench past its time-out); 1.763 (tt), 1.747 (ss_cold), 2.743 (ss_hot), 2.128 LSB (ff_hot) in the CI run of 757ea3a, low-vt comparator; missed after three attempts (pending) | bank, every corner, schematic |
+| band_shift | ≤ 0.25 LSB | 1.969 (tt), 1.531 (ss_cold), 2.627 (ss_hot), 2.516 LSB (ff_hot), run of 456e505, standard-vt comparator; 1.778 LSB at tt with the low-vt comparator on the same bench (victim decks of `signoff sim` at 456e505 with the low-vt schematic, run to their end by hand); 1.763 (tt), 1.747 (ss_cold), 2.743 (ss_hot), 2.128 LSB (ff_hot) in the CI run of 757ea3a, low-vt comparator; missed after three attempts (pending) | bank, every corner, schematic |
 
 The bank's three regulators drive about 0.11 mm² of MOS decoupling and draw 1.28 to 1.37 mA, 20 to 21 µA a column (bank bench, CI run). With the thresholds on a ladder across the buffered reference, the comparators' trip errors fall to 0.45 to 1.75 mV at every corner, and the stretch row is met everywhere. band_shift is missed: 63 busy columns move up to 8.6 pC early in phi2, and at tt the far column's reference is 12.70 mV low at the end of phi2 (0.29 mV with quiet columns), so a victim at +0.72 V reads 1.763 LSB high (12.88, 17.30 and 17.08 mV, 1.747, 2.743 and 2.128 LSB at ss_cold, ss_hot and ff_hot). Three attempts and the analysis are in doc/bank.rst.
 
@@ -86,21 +86,21 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 | run the converter at typical and print its codes and errors | `bash scripts/setup.sh && make convert` |
 | run the tests (Tcl and Icarus tests, then `signoff run` on each configuration, then the pending list) | `bash scripts/setup.sh && make test` |
 
-convert simulates the blocks that give the model its parameters while its converter deck runs, up to eight block decks at a time, one thread each. Each block deck is keyed by its text and the project and run-folder files that it includes, and its log is kept in build/blocks, so convert, convert_fine, convert_fast, model and int1_step simulate a corner's blocks once between them, and a bench that finds a deck running for another waits for its log. The whole convert bench at tt took 47 CPU minutes alone with its own block decks (36 minutes of wall time, `signoff sim` at 780131f); the model bench at tt took 10 CPU minutes with the other blocks in the store (`signoff sim` at 359c94f). The bank bench runs its quiet and busy cases as two pipelines side by side, each one transistor column on the bank to record its charge and then the victim run at a RELTOL of 1e-5. `make test` runs both configurations side by side, each `signoff run` with four times as many workers as cores (`SIGNOFF_JOBS`): signoff starts runs in the order of the rows, locked rows first, and the locked comparator row's 120 samples come ahead of the project rows' bank, high-resolution and high-speed benches, which started 7.6 minutes into the fresh-clone run of fe3af70 with four workers a core and 17 to 21 minutes into that of 5f785e7 with two. convert's deck uses the KLU solver, 29 % faster than Sparse 1.3 on a 1.6 µs run with V1 and V2 within 0.1 mV (the bank bench keeps Sparse 1.3, with which its victim run was faster). ngspice reduces trtol to 1 in every deck that holds XSPICE devices, which includes the converter and bank decks; the converter decks keep it (doc/design_failures.rst, "CI past its 120 minutes"). The converter deck and the bank's aggressor and victim decks end with `rusage all`, so their logs give their CPU time. The table gives the CPU minutes of each bench a corner, summed over its ngspice, tclsh, Icarus and flow processes from /proc once a second, in the fresh-clone run of afbbe64 on 8 cores with the block store, at a load of 13 to 36. A block deck counts under the bench that ran it, mostly convert, and the benches that read it from the store use almost none. Each figure is inflated by the load: a converter deck used 47 to 49 CPU minutes there, against about 31 alone (47 for the whole convert bench at tt with its block decks, `signoff sim` at 780131f).
+convert simulates the blocks that give the model its parameters while its converter deck runs. Each block deck is keyed by its text and the project and run-folder files that it includes, and its log is kept in build/blocks, so convert, convert_fine, convert_fast, model and int1_step simulate a corner's blocks once between them, and a bench that finds a deck running for another waits for its log. The bank bench runs its quiet and busy cases as two pipelines side by side, each one transistor column on the bank to record its charge and then the victim run at a RELTOL of 1e-5. `make test` runs both configurations side by side, each `signoff run` with four times as many workers as cores (`SIGNOFF_JOBS`), so that signoff starts every bench in the first minute, beside the locked rows' samples. Every ngspice deck of the command benches then waits for one of scripts/slot.sh's slots, one a core: first the block decks and the bank's aggressor runs, which other runs wait for, then the converter and victim runs. A converter or bank deck holds 0.7 to 0.9 GB, and 30 of them side by side filled this machine's 24 GB, so the slots also keep the decks within its memory (doc/design_failures.rst, "CI past its 120 minutes"). convert's deck uses the KLU solver, 29 % faster than Sparse 1.3 on a 1.6 µs run with V1 and V2 within 0.1 mV (the bank bench keeps Sparse 1.3, with which its victim run was faster). ngspice reduces trtol to 1 in every deck that holds XSPICE devices, which includes the converter and bank decks, and they keep it. The converter deck and the bank's aggressor and victim decks end with `rusage all`, so their logs give their CPU time. The table gives the CPU minutes of each bench a corner, summed over its processes from /proc every 3 s, in the fresh-clone run of 456e505 on 8 cores. A block deck counts under the bench that ran it, and the benches that read it from the store use almost none.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Note |
 |---|---|---|---|---|---|
-| convert | 61 | 59 | 57 | 61 | 47 to 49 in the converter deck (6400 to 6600 s of wall time), the rest in the block decks of its corner |
-| convert_fine | 54 | | | | the deck alone; its blocks came from the store |
-| convert_fast | | 31 | | 31 | the deck alone, 4350 s of wall time |
-| bank | > 122 | > 121 | > 121 | > 123 | two aggressor runs of about 12.5 each, then two victim runs stopped by the 115-minute time-out after about 48 each |
-| model | 9 | 9 | 9 | 9 | comparator seeds and Icarus runs; its other blocks came from the store |
-| comp_offset | 7 | 7 | 28 | 7 | 30 samples a corner, 120 at ss_hot |
-| int1_step | | 4 | 4 | | where the bench ran the deck itself; at tt and ff_hot convert ran it |
-| flow, ota1_offset, ota2_offset | 10, 8, 2 | | | | one corner |
+| convert | 41 | 38 | 41 | 40 | 33 to 36 in the converter deck, the rest in the block decks of its corner |
+| convert_fine | 36 | | | | the deck alone; its blocks came from the store |
+| convert_fast | | 24 | | 23 | the deck alone |
+| bank | 91 | 90 | 83 | 93 | two aggressor runs of 8.2 to 9.6 each, then two victim runs of 31.5 to 38.0 each |
+| model | 4 | 5 | 4 | 4 | comparator seeds and Icarus runs; its other blocks came from the store |
+| comp_offset | 6 | 6 | 21 | 6 | 30 samples a corner, 120 at ss_hot |
+| int1_step | 4 | 3 | | 3 | where the bench ran the deck itself; at ss_hot convert ran it |
+| flow, ota1_offset, ota2_offset | 6, 6, 1 | | | | one corner |
 | clkgen_check, logic_cosim, ota and bank AC, ideal, decimator | about 1 each or less | | | | |
 
-The sum over the run was 968 CPU minutes in 122 minutes of wall time. CI therefore cannot finish within 120 minutes on 2 cores, and on 8 cores here it does not either. The block decks are now shared (above), which takes about 16 CPU minutes from each of six converter runs and most of each model run, but the bank's victim runs at RELTOL 1e-5 and the seven converter decks make up about four fifths of the rest, so the plan's 200 CPU minutes are not reached.
+The sum over the run was 688 CPU minutes in 98 minutes of wall time (968 in 122 minutes in the run of 456e505, without slots, where the bank's victim runs were stopped by their time-out). The aggressor runs started 10 to 18 minutes in, the converter decks and the first victim runs 22 to 28 minutes in, and the last four victim runs and the ss_hot converter deck waited for slots until 59 to 61 minutes in; those ended 94 to 97 minutes in. Fifteen runs of 23 to 38 CPU minutes on 8 slots set that length. CI therefore cannot finish within 120 minutes on 2 cores, and the plan's 200 CPU minutes are not reached.
 
 Several targets are not part of CI:
 
