@@ -1,12 +1,12 @@
 #!/bin/sh
 # usage: scripts/slot.sh CLASS COMMAND [ARGUMENT ...]
 #
-# Runs COMMAND once one of the machine's simulation slots is free, one slot a core (ANTOVA_SLOTS
-# sets another count), and returns its exit status. The benches run every ngspice deck through
-# it, so that a signoff run with many workers does not put more decks on the machine than it has
-# cores (ANTOVA_SLOT_DIR holds them elsewhere, for the tests): each converter or bank deck holds about 0.7 to 0.9 GB, so 30 of them side by side filled
-# this machine's 24 GB and the kernel killed some, and 16 to 30 copies of a bank deck took 1.15
-# times the CPU of 8.
+# Runs COMMAND once one of the machine's simulation slots is free, one slot a core, and returns
+# its exit status. The benches run every ngspice deck through it, so that a signoff run with many
+# workers does not put more decks on the machine than it has cores: each converter or bank deck
+# holds about 0.7 to 0.9 GB, 30 of them side by side filled this machine's 24 GB and the kernel
+# killed some, and 16 to 30 copies of a bank deck took 1.15 times the CPU of 8. For the tests,
+# ANTOVA_SLOTS sets another count and ANTOVA_SLOT_DIR another folder for the slots.
 #
 # CLASS orders the waiting decks: a deck waits while a live deck of a lower class waits, and a
 # deck of a class above 0 first waits 3 s, so that the decks of class 0 that start beside it at
