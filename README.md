@@ -23,7 +23,7 @@ A third stage, the stage-2 integrator again, integrates the stage-2 error throug
 
 Every figure names the bench and corner that made it and whether it comes from the schematic, an extracted layout, the real-number model or the logic. The integrator-1 core (OTA1, CMFB1 and the Cs1/Cf1 array) is drawn, and every bench that contains it simulates its extracted netlist; the other blocks are simulated from their schematics. Every column bench takes REFP, REFN, VCM and the thresholds from the shared reference bank (doc/bank.rst), whose pins are fed from a bench divider through 10 kΩ. doc/datasheet.rst holds the figures as a reference manual. signoff/pending, which CI prints, holds band_shift and model_sndr_high_resolution, which the bank's data-dependent reference error makes miss.
 
-The figures below come from one fresh-clone `bash .ci/run` of commit 456e505 on this 8-core machine (empty HOME, CI=true), unless a row names another run. It gave "92 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (40 of 42 rows met in 5801 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 41 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 98 minutes (5870 s). Two low-priority ngspice runs of the bank's victim decks with the low-vt comparator ran beside it; they took under 2 CPU minutes each in its first 60 minutes and about 25 each after that, when its runs left cores free. Rows marked "run of 456e505" come from it; its figures equal those of the earlier fresh-clone run of 456e505 in every row that both gave. The last run that landed, of 1f1d32c, had the low-vt comparator; rows that name 757ea3a come from the CI run of that tree. The mode-change run and the modes at the other corners are in doc/modes.rst.
+The figures below come from one fresh-clone `bash .ci/run` of commit 456e505 on this 8-core machine (empty HOME, CI=true), unless a row names another run. It gave "92 passed, 0 failed" in the Tcl and Icarus tests, SIGNOFF OPEN for signoff/antova.toml (40 of 42 rows met in 5801 s, band_shift and model_sndr_high_resolution open as on signoff/pending, 5 of 5 faults caught in 41 s) and SIGNOFF PASS for signoff/int1_core.toml, and ended with exit status 0 after 98 minutes (5870 s). Two low-priority ngspice runs of the bank's victim decks with the low-vt comparator ran beside it; they took under 2 CPU minutes each in its first 60 minutes and about 25 each in its last 40. Rows marked "run of 456e505" come from it; its figures equal those of the earlier fresh-clone run of 456e505 in every row that both gave. The last run that landed, of 1f1d32c, had the low-vt comparator; rows that name 757ea3a come from the CI run of that tree. The mode-change run and the modes at the other corners are in doc/modes.rst.
 
 | Row | Limit | Figure | Bench, corner, source |
 |---|---|---|---|
