@@ -38,7 +38,8 @@ while :; do
         name=${other#"$dir"/wait.}
         other_class=${name%%.*}
         other_pid=${name#*.}
-        if [ "$other_class" -lt "$class" ] && [ -d "/proc/$other_pid" ]; then
+        # a waiter killed outright leaves its file; its number may since belong to another process
+        if [ "$other_class" -lt "$class" ] && grep -qs slot.sh "/proc/$other_pid/cmdline"; then
             ahead=1
             break
         fi
